@@ -10,8 +10,8 @@ CONFIG   := signoff/assefil.toml
 CELL_SOURCES := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SOURCES))
 
-.PHONY: all cells
-all: cells
+.PHONY: all cells typ cal test test-scripts signoff pending core model im3sweep image
+all: cells cosim
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -25,3 +25,66 @@ build/cells/%.spice: cells/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Whole circuit at one corner
+# ----------------------------------------------------------------------------
+# TONES=19e6,20e6 sets the two tones; CORNER and TEMP pick the corner.
+typ: all
+	@options=$$(python3 scripts/arguments.py typ "$(TONES)") || exit 2; \
+	signoff sim $(CONFIG) twotone $$options --samples 0 | grep -E '^(twotone|row im3|row power)'
+
+cal: all
+	@options=$$(python3 scripts/arguments.py cal "$(CORNER)" "$(TEMP)") || exit 2; \
+	signoff sim $(CONFIG) calibration $$options --samples 0 | \
+	    grep -E '^(calibration|row cutoff |row calibration_cycles)'
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: all test-scripts test-sar signoff pending
+
+test-scripts:
+	python3 -m pytest -q tests
+
+# Only SIGNOFF PASS is signed off; OPEN means every failure is pending.
+signoff: all
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Not built yet
+# ----------------------------------------------------------------------------
+core model im3sweep image:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+# vlnggen names the library after its first .v argument and exits 0 on
+# failure, so the top is linked in as .v and the library is checked.
+SAR_SOURCES := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+.PHONY: cosim test-sar
+cosim: build/cosim/cal_sar_cosim.so
+
+build/cosim/cal_sar_cosim.so: $(SAR_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	ln -s ../../rtl/cal_sar_cosim.sv build/cosim/cal_sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module cal_sar_cosim \
+	    cal_sar_cosim.v ../../rtl/cal_sar.sv > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/cosim/vlnggen.log; \
+	    echo "vlnggen wrote no $@" >&2; exit 1; }
+
+test-sar: build/cosim/cal_sar_cosim.so
+	@mkdir -p build/sar
+	ngspice -b bench/sar.sp > build/sar/sar.log 2>&1 \
+	    || { cat build/sar/sar.log; exit 1; }
+	@grep -E '^(target|done_cycles|code|fail:|sar_)' build/sar/sar.log
+	@grep -qx 'sar_failures = 0' build/sar/sar.log

@@ -1,0 +1,120 @@
+# ============================================================================
+# test_measure.py
+# Known answers for the cutoff, image and IM3 measurements
+# ============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MEASURE = ROOT / "scripts" / "measure.py"
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, str(MEASURE), *map(str, arguments)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Two tones
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("case, expected", [
+    ("twotone_low_worse.txt", -47.0),
+    ("twotone_high_worse.txt", -49.5),
+])
+@pytest.mark.parametrize("tones", ["19e6,20e6", "20e6,19e6"])
+def test_twotone_reads_worst_product(case, expected, tones):
+    code, figures, _ = run("twotone", CASES / case, "--tones", tones, "--start", "0.2e-6")
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(expected, abs=0.5)
+    assert figures["tone_dbv"] == pytest.approx(-18.06, abs=0.1)
+
+
+@pytest.mark.parametrize("tones", ["19e6", "19e6,19e6", "19e6,abc", "19e6,20e6,21e6", "-19e6,20e6"])
+def test_twotone_refuses_bad_tones(tones):
+    code, figures, error = run("twotone", CASES / "twotone_low_worse.txt",
+                               "--tones", tones, "--start", "0.2e-6")
+    assert code != 0 and not figures and "tones" in error
+
+
+def test_twotone_refuses_short_window():
+    code, figures, error = run("twotone", CASES / "twotone_low_worse.txt",
+                               "--tones", "19e6,20e6", "--start", "1.0e-6")
+    assert code != 0 and not figures and "whole" in error
+
+
+# ----------------------------------------------------------------------------
+# Frequency response
+# ----------------------------------------------------------------------------
+def test_response_of_butterworth():
+    code, figures, _ = run("response", CASES / "response_butterworth.txt")
+    assert code == 0
+    assert figures["cutoff_mhz"] == pytest.approx(75.0, rel=0.005)
+    assert figures["image_db"] == pytest.approx(35.43, abs=0.1)
+    assert figures["droop_db"] == pytest.approx(0.28, abs=0.03)
+
+
+def test_response_keeps_droop_sign():
+    code, figures, _ = run("response", CASES / "response_peaking.txt")
+    assert code == 0
+    assert figures["droop_db"] < -4.0
+    assert figures["cutoff_mhz"] == pytest.approx(118.7, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    code, figures, error = run("response", tmp_path / "absent.txt")
+    assert code != 0 and not figures and "cannot read" in error
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "too few"),
+    ("1e6 1.0 0.0\n" * 20 + "2e6 1.0\n", "columns"),
+    ("1e6 1.0 0.0\n" * 20 + "2e6 x 0.0\n", "not a number"),
+    ("1e6 nan 0.0\n" * 20, "finite"),
+])
+def test_garbled_response_fails(tmp_path, text, words):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    code, figures, error = run("response", path)
+    assert code != 0 and not figures and words in error
+
+
+def test_response_without_cutoff_fails(tmp_path):
+    path = tmp_path / "flat.txt"
+    path.write_text("".join(f"{10 ** (5 + k / 20):.6e} 1.0 0.0\n" for k in range(80)))
+    code, figures, error = run("response", path)
+    assert code != 0 and not figures and "never falls" in error
+
+
+# ----------------------------------------------------------------------------
+# Settings from a bench log
+# ----------------------------------------------------------------------------
+def test_twotone_settings_from_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: bench\ntone_low_hz = 2e7\ntone_high_hz = 1.9e7\nwindow_start_s = 2e-7\n")
+    code, figures, _ = run("twotone", CASES / "twotone_high_worse.txt", "--from-log", log)
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-49.5, abs=0.5)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("tone_low_hz = 19e6\ntone_high_hz = 20e6\n", "window_start_s"),
+    ("tone_low_hz = 19e6\ntone_high_hz = fast\nwindow_start_s = 2e-7\n", "not a number"),
+])
+def test_twotone_bad_log_fails(tmp_path, text, words):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    code, figures, error = run("twotone", CASES / "twotone_low_worse.txt", "--from-log", log)
+    assert code != 0 and not figures and words in error
