@@ -27,6 +27,7 @@ let last = length(time) - 1
 let code = (v(logic_code0)[last] gt half_vdd) + 2*(v(logic_code1)[last] gt half_vdd) + 4*(v(logic_code2)[last] gt half_vdd) + 8*(v(logic_code3)[last] gt half_vdd) + 16*(v(logic_code4)[last] gt half_vdd)
 echo "done_cycles = $&done_cycles"
 echo "code = $&code"
+set chosen = "$&code"
 
 * phase 1, the same sample at the chosen code
 * d_cosim restarts at reset with every output low, so the code lines are
@@ -36,7 +37,7 @@ alterparam code_ac=$&code
 reset
 op
 let seen = (v(xdut.b0) gt half_vdd) + 2*(v(xdut.b1) gt half_vdd) + 4*(v(xdut.b2) gt half_vdd) + 8*(v(xdut.b3) gt half_vdd) + 16*(v(xdut.b4) gt half_vdd)
-let code_error = abs(seen - code)
+let code_error = abs(seen - $chosen)
 echo "code_seen = $&seen"
 echo "code_error = $&code_error"
 echo "output_cm_v = $&v(outp)"
@@ -47,10 +48,10 @@ if code_error = 0
   wrdata response.txt v(outp)-v(outn)
   noise v(outp,outn) vdiff lin 1 10e6 10e6
   setplot noise1
-  let noise_nv = inoise_spectrum[0] * 1e9
+  let noise_nv = inoise_spectrum * 1e9
   echo "noise_nv = $&noise_nv"
 else
-  echo "the banks see code $&seen, the search chose $&code"
+  echo "the banks see code $&seen, the search chose $chosen"
 end
 .endc
 
