@@ -10,7 +10,7 @@ CONFIG   := signoff/assefil.toml
 CELL_SOURCES := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SOURCES))
 
-.PHONY: all cells typ cal test test-scripts signoff pending core model im3sweep image
+.PHONY: all cells typ cal test test-scripts signoff pending plots core model im3sweep image
 all: cells cosim
 
 # ----------------------------------------------------------------------------
@@ -37,7 +37,7 @@ typ: all
 cal: all
 	@options=$$(python3 scripts/arguments.py cal "$(CORNER)" "$(TEMP)") || exit 2; \
 	signoff sim $(CONFIG) calibration $$options --samples 0 | \
-	    grep -E '^(calibration|row cutoff |row calibration_cycles)'
+	    grep -E '^(calibration|row cutoff,|row calibration_cycles)'
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -54,6 +54,11 @@ signoff: all
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Datasheet plots from the last signoff run; RUN picks another run folder.
+RUN ?= build/signoff/assefil
+plots:
+	python3 scripts/plot.py $(RUN) doc/plots
 
 # ----------------------------------------------------------------------------
 # Not built yet
