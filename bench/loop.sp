@@ -13,8 +13,17 @@ Assefil buffer loop-gain bench
 * ----------------------------------------------------------------------------
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ireference vdd ibias 100u
-xbias ibias nbias vdd vss bias
+* Each copy has its own bias. A shared nbias would carry the single-ended
+* test signal from one copy's tails into the others', which the
+* differential filter cancels.
+ireference0 vdd ibias0 100u
+xbias0 ibias0 nbias0 vdd vss bias
+ireference1 vdd ibias1 100u
+xbias1 ibias1 nbias1 vdd vss bias
+ireference2 vdd ibias2 100u
+xbias2 ibias2 nbias2 vdd vss bias
+ireference3 vdd ibias3 100u
+xbias3 ibias3 nbias3 vdd vss bias
 * Ideal 0.9 V return, the virtual ground of the differential load
 vreference vcm 0 0.9
 
@@ -42,14 +51,14 @@ vsource1 source1 0 0
 rsource1 source1 coupled1 50
 ccouple1 coupled1 in1 1n
 rinput1  in1 vcm 20k
-xsection1_1 in1 a1_1 fb1 mid1 pos1 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection1_1 in1 a1_1 fb1 mid1 pos1 nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 lfeedback1 a1_1 fb1 1g
 cinject1   fb1 inject1 1
 vinject1   inject1 0 dc 0 ac 1
 lhold1     mid1 pos1 1g
 chold1     pos1 0 1
-xsection1_2 a1_1 a1_2 a1_2 m1_2 m1_2 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xsection1_3 a1_2 out1 out1 m1_3 m1_3 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
+xsection1_2 a1_1 a1_2 a1_2 m1_2 m1_2 nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xsection1_3 a1_2 out1 out1 m1_3 m1_3 nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload1 out1 0 1p
 rload1 out1 vcm 10k
 
@@ -58,14 +67,14 @@ vsource2 source2 0 0
 rsource2 source2 coupled2 50
 ccouple2 coupled2 in2 1n
 rinput2  in2 vcm 20k
-xsection2_1 in2 a2_1 a2_1 m2_1 m2_1 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
-xsection2_2 a2_1 a2_2 fb2 mid2 pos2 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xsection2_1 in2 a2_1 a2_1 m2_1 m2_1 nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection2_2 a2_1 a2_2 fb2 mid2 pos2 nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
 lfeedback2 a2_2 fb2 1g
 cinject2   fb2 inject2 1
 vinject2   inject2 0 dc 0 ac 1
 lhold2     mid2 pos2 1g
 chold2     pos2 0 1
-xsection2_3 a2_2 out2 out2 m2_3 m2_3 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
+xsection2_3 a2_2 out2 out2 m2_3 m2_3 nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload2 out2 0 1p
 rload2 out2 vcm 10k
 
@@ -74,9 +83,9 @@ vsource3 source3 0 0
 rsource3 source3 coupled3 50
 ccouple3 coupled3 in3 1n
 rinput3  in3 vcm 20k
-xsection3_1 in3 a3_1 a3_1 m3_1 m3_1 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
-xsection3_2 a3_1 a3_2 a3_2 m3_2 m3_2 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xsection3_3 a3_2 out3 fb3 mid3 pos3 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
+xsection3_1 in3 a3_1 a3_1 m3_1 m3_1 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection3_2 a3_1 a3_2 a3_2 m3_2 m3_2 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xsection3_3 a3_2 out3 fb3 mid3 pos3 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 lfeedback3 out3 fb3 1g
 cinject3   fb3 inject3 1
 vinject3   inject3 0 dc 0 ac 1
@@ -92,11 +101,11 @@ vsource0 source0 0 dc 0 ac 1
 rsource0 source0 coupled0 50
 ccouple0 coupled0 in0 1n
 rinput0  in0 vcm 20k
-xsection0_1 in0 o0_1 o0_1 m0_1 m0_1 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection0_1 in0 o0_1 o0_1 m0_1 m0_1 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 iprobe1 0 o0_1 dc 0 ac 0
-xsection0_2 o0_1 o0_2 o0_2 m0_2 m0_2 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xsection0_2 o0_1 o0_2 o0_2 m0_2 m0_2 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
 iprobe2 0 o0_2 dc 0 ac 0
-xsection0_3 o0_2 o0_3 o0_3 m0_3 m0_3 nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
+xsection0_3 o0_2 o0_3 o0_3 m0_3 m0_3 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 iprobe3 0 o0_3 dc 0 ac 0
 cload0 o0_3 0 1p
 rload0 o0_3 vcm 10k

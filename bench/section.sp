@@ -32,9 +32,9 @@ vline4n b4n 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
 * ----------------------------------------------------------------------------
 * Closed cascade as in the filter
 * ----------------------------------------------------------------------------
-* Both halves are driven in antiphase, so the six buffers' signal on the shared
+* Both halves are driven in antiphase, so the buffers' signal on the shared
 * nbias cancels as it does in the filter. A single-ended drive puts signal on
-* nbias and moves S3's Q by several percent.
+* nbias through the tail devices and moves the sections' Q by up to 10%.
 * Section k's response is its differential output over its differential input,
 * so each section is seen with its real load. S1's input is the source node,
 * because its R1 includes the 50 Ohm. The sources step 10 mV for S1.
@@ -99,7 +99,7 @@ rstep3_load_n step3_out_n vcm 10k
 save source_p source_n s1_p s1_n s2_p s2_n out_p out_n
 + step2_s2_p step2_s2_n step3_out_p step3_out_n
 
-* nominal Q of S1, S2 and S3, and f0 at codes 0 and 31 as they come
+* nominal Q, and f0 at codes 0 and 31 for the trim range
 set nominal = ( 0.518 0.707 1.932 )
 set top = ( )
 set bottom = ( )

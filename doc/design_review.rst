@@ -33,14 +33,16 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
      - breaks cutoff and droop
      - S3 is sized with e = Rout/R1 + e_A from the simulated buffer, with
        R1 = 2 kOhm and R2 = 3 kOhm. S1 and S2 use 5 kOhm resistors so that
-       the 1 mA buffers' Rout of about 124 Ohm is a small part of R.
+       the 1 mA buffers' Rout of about 124 Ohm is a small part of R. The
+       sections' Q still misses by up to 22% at the ends of the code range
+       (case 13), which is open.
      - loop bench (rout_ohm, gain_error), section bench (f0 and Q of each
        section at codes 0 and 31), cutoff and droop rows
    * - 2
      - An S3 buffer at 1.8 mA crosses unity near 0.9 GHz at slow_hot.
      - breaks unity_gain_bandwidth
      - Buffer current split by load, 1.0 mA in S1 and S2 and 3.4 mA in S3.
-       The lowest loop crossing is 1.29 GHz at slow_hot.
+       The lowest loop crossing is 1.31 GHz at slow_hot.
      - loop bench at every corner
    * - 3
      - Opening the loop at fb alone leaves the positive path through C1 and
@@ -68,7 +70,9 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
      - breaks im3 at slow_cold
      - Transmission gates of nfet_01v8_lvt and pfet_01v8_lvt with bodies
        tied to the bank's bottom plate.
-     - switch bench at slow_cold, twotone at slow_cold (-49.4 dBc)
+     - switch bench at every corner, twotone at slow_cold (-49.4 dBc). The
+       S3 switches reach 11 to 12% of 1/w0 at the slow corners against
+       the 1% that the banks were sized for, which is open.
    * - 7
      - The threshold divider has no capacitor, so the comparator kicks it
        by about 110 mV.
@@ -111,13 +115,16 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
      - open item core_q193 in the pending list
    * - 13
      - S3's Q ceiling assumed a gain error that a single-stage pair cannot
-       give. The simulated S3 buffer has a gain error of 0.039 with its load
-       and an Rout of 43 Ohm, so with equal resistors its Q ceiling is about
-       1.4, below 1.932.
+       give. The simulated S3 buffer has a gain error of 0.045 with its load
+       and an Rout of 43 Ohm at tt, so the ceiling 1/sqrt(8 e) with equal
+       resistors is about 1.4, below 1.932.
      - breaks cutoff and droop
-     - R2 = 1.5 R1 in S3, which raises the ceiling. The section bench
-       reads S3's Q from its response at codes 0 and 31.
-     - loop bench, section bench, droop row
+     - R2 = 1.5 R1 in S3, which raises the ceiling. Still open. The section
+       bench reads S3's Q as 1.50 to 1.88 over the corners at codes 0 and
+       31, short of 1.932. The whole filter still meets the cutoff and
+       droop rows at every corner on the schematic.
+     - section bench (own row section_q_s3, listed as open), loop bench,
+       droop row
    * - 14
      - A VDD/2 divider puts the output common mode at 0.81 to 0.99 V
        against the 0.9 V that the line driver expects.

@@ -81,8 +81,8 @@ schematic, from `signoff sim signoff/assefil.toml BENCH --corner CORNER
 | Noise at 10 MHz | at most 45 nV/rtHz | 37.0 nV/rtHz | slow_hot |
 | Power at 1.8 V | at most 24 mW | 17.6 mW | tt |
 | Calibration time | at most 80 cycles | 23 cycles | every corner |
-| Loop crossing | at least 1 GHz | 1.29 GHz | slow_hot |
-| Phase margin | at least 45 deg | 76.7 deg | fast_cold |
+| Loop crossing | at least 1 GHz | 1.31 GHz | slow_hot |
+| Phase margin | at least 45 deg | 76.9 deg | fast_cold |
 
 ## 5 Run times
 
