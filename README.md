@@ -64,7 +64,9 @@ then `signoff run signoff/assefil.toml`, and prints the open items.
 SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every
 failure stands in signoff/pending, the list of open items, which CI
 prints. Today the verdict is OPEN, because the drawn section, the model,
-the logic's flow and benches, and the planted faults are not built yet.
+the logic's flow and benches, and the planted faults are not built yet,
+and because the project's own rows on each section's Q, its trim range and
+the C1 switch resistance are missed.
 
 ## 4 Results
 
