@@ -40,7 +40,7 @@ def find(run, bench, name):
 # Frequency response
 # ----------------------------------------------------------------------------
 def plot_response(run, output, pyplot):
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, (whole, passband) = pyplot.subplots(1, 2, figsize=(9.6, 4.0), dpi=100)
 
     for corner, path in find(run, "calibration", "response.txt").items():
         data = measure.read_columns(path, 3)
@@ -49,22 +49,30 @@ def plot_response(run, output, pyplot):
         reference_db = measure.gain_db_at(frequency, gain_db, measure.REFERENCE_HZ)
         figures = measure.response(frequency, real, imaginary)
         label = f"{corner}, {figures['cutoff_mhz']:.1f} MHz"
-        axes.semilogx(frequency / 1e6, gain_db - reference_db,
-                      color=COLOURS[corner], linewidth=1.2, label=label)
+        for axes in (whole, passband):
+            axes.semilogx(frequency / 1e6, gain_db - reference_db,
+                          color=COLOURS[corner], linewidth=1.2, label=label)
 
     # Limits of the specification
-    axes.plot([67.5, 67.5], [-3, 3], color="grey", linestyle=":")
-    axes.plot([82.5, 82.5], [-3, -40], color="grey", linestyle=":")
-    axes.plot([60, 60], [-1.5, 3], color="grey", linestyle="--")
-    axes.plot([148, 1000], [-20, -20], color="grey", linestyle="--")
+    for axes in (whole, passband):
+        axes.plot([67.5, 67.5], [-3, 3], color="grey", linestyle=":")
+        axes.plot([82.5, 82.5], [-3, -40], color="grey", linestyle=":")
+        axes.plot([60, 60], [-1.5, 3], color="grey", linestyle="--")
+        axes.plot([148, 1000], [-20, -20], color="grey", linestyle="--")
+        axes.set_xlabel("Frequency (MHz)")
+        axes.grid(True, which="both", linewidth=0.3)
 
-    axes.set_xlim(1, 1000)
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Gain against 1 MHz (dB)")
-    axes.set_title("Calibrated response, schematic, signoff run")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8, loc="lower left")
+    whole.set_xlim(1, 1000)
+    whole.set_ylim(-80, 5)
+    whole.set_ylabel("Gain against 1 MHz (dB)")
+    whole.set_title("Calibrated response")
+    whole.legend(fontsize=8, loc="lower left")
+
+    passband.set_xlim(10, 100)
+    passband.set_ylim(-4, 1)
+    passband.set_title("Passband and cutoff")
+
+    figure.suptitle("Schematic, signoff run", fontsize=10)
     figure.tight_layout()
     figure.savefig(output / "response.png")
     pyplot.close(figure)

@@ -70,24 +70,50 @@ the C1 switch resistance are missed.
 
 ## 4 Results
 
-The table gives the binding rows at the worst of the four corners, on the
-schematic, from `signoff sim signoff/assefil.toml BENCH --corner CORNER
---samples 0`. The datasheet has every corner.
+The table gives each row at its worst corner from the `signoff run
+signoff/assefil.toml` that `.ci/run` made on a clean clone. Every figure
+is on the schematic, with junction areas and estimated wire loads. No
+block is drawn yet, so no figure comes from an extracted layout. The
+datasheet has every corner, and its plots are in doc/plots.
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| Calibrated cutoff | 67.5 to 82.5 MHz | 70.0 and 79.0 MHz | slow_cold, slow_hot |
-| Image at 148 MHz | at least 20 dB | 34.8 dB | slow_hot |
-| Droop at 60 MHz | at most 1.5 dB | 0.97 dB | slow_cold |
-| IM3, 19 and 20 MHz | at most -45 dBc | -49.4 dBc | slow_cold |
-| Noise at 10 MHz | at most 45 nV/rtHz | 37.0 nV/rtHz | slow_hot |
-| Power at 1.8 V | at most 24 mW | 17.6 mW | tt |
-| Calibration time | at most 80 cycles | 23 cycles | every corner |
-| Loop crossing | at least 1 GHz | 1.31 GHz | slow_hot |
-| Phase margin | at least 45 deg | 76.9 deg | fast_cold |
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| Calibrated cutoff at typical | 67.5 to 82.5 MHz | 74.8 MHz | tt | met |
+| Calibrated cutoff | 67.5 to 82.5 MHz | 70.0 MHz (79.0 at slow_hot) | slow_cold | met |
+| Calibrated cutoff over mismatch, 10 samples | 67.5 to 82.5 MHz | 74.5 MHz | tt | met |
+| Image attenuation at 148 MHz | at least 20 dB | 34.8 dB | slow_hot | met |
+| Droop at 60 MHz | at most 1.5 dB | 0.97 dB | slow_cold | met |
+| Noise at 10 MHz | at most 45 nV/rtHz | 37.0 nV/rtHz | slow_hot | met |
+| Noise at 10 MHz, stretch | at most 20 nV/rtHz | 37.0 nV/rtHz | slow_hot | missed |
+| Cycles from reset to done | at most 80 | 23 | every corner | met |
+| IM3, 19 and 20 MHz | at most -45 dBc | -49.4 dBc | slow_cold | met |
+| IM3, stretch | at most -55 dBc | -49.4 dBc | slow_cold | missed |
+| Power while filtering | at most 24 mW | 17.6 mW | tt | met |
+| Loop unity-gain frequency | at least 1 GHz | 1.31 GHz | slow_hot | met |
+| Loop phase margin | at least 45 deg | 76.9 deg | fast_cold | met |
+| Model against transistors | at most 5% | not built | | open |
+| Logic bench, reset test, slack, routing | | not built | | open |
+
+The project's own rows are below, from the same run.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| Code seen in the AC phase against the chosen code | 0 | 0 | every corner | met |
+| Output common mode | 0.85 to 0.95 V | 0.862 V | slow_cold | met |
+| Replica crossing code | 0.5 to 30.5 | 30.2 | slow_cold | met |
+| Q of S1 at codes 0 and 31 | 0.518 within 5% | 0.569 | slow_cold | missed |
+| Q of S2 at codes 0 and 31 | 0.707 within 5% | 0.846 | tt | missed |
+| Q of S3 at codes 0 and 31 | 1.932 within 5% | 1.499 | slow_hot | missed |
+| Section settles after a 10 mV step | settled | settled | every corner | met |
+| 75 MHz inside each section's trim range | at least 0% | -4.1% | fast_cold | missed |
+| C1 switch Ron C against 1/w0 | at most 1% | 12.2% | slow_hot | missed |
+
+Every missed or open row stands in signoff/pending with its reason.
 
 ## 5 Run times
 
-One calibration run takes about 25 s and one two-tone run about 75 s on
-one thread of this machine. The whole CI run time is printed by
-`.ci/run` on its last line.
+The whole of `.ci/run` took 126 s on this machine's 8 cores, and 11.8
+CPU-minutes in all. Within it, the signoff run took 108 s. Each
+whole-circuit transient runs on one thread. A calibration run, with its AC
+and noise analyses, took 21 to 25 s, and a two-tone run 57 to 64 s, read
+from the run folders of the same CI run.
