@@ -51,6 +51,10 @@ ccouple_n source_n inn 1n
 xdut inp inn outp outn ibias vref clk clk_dig
 + code0 code1 code2 code3 code4 charge strobe_en done cmp vdd vss assefil
 
+* logic inputs and their wire
+cload_cmp   cmp     0 5f
+cload_clock clk_dig 0 5f
+
 cload_p outp 0 1p
 cload_n outn 0 1p
 rload   outp outn 20k

@@ -115,3 +115,12 @@ The first search bench counted a target as passed unless it saw a failure,
 so a run that stopped on an ngspice error passed. It now counts a target
 only when every check is seen to hold, and ``sar_failures`` is the number
 of runs less the passes.
+
+2.9 Logic pins left unloaded in the whole-circuit benches
+---------------------------------------------------------
+
+The calibration and two-tone benches first drove the logic's bridges from
+cmp and clk_dig with no load, so the comparator's output stage and the
+logic clock buffer saw less than the logic's inputs would give them. Each
+pin now carries 5 fF for a flop input and its wire. The tt calibration
+gave the same code and cutoff as before.

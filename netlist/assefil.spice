@@ -18,11 +18,14 @@ xvcm  vref vcm vdd vss vcm
 * Clock gate
 * ----------------------------------------------------------------------------
 * The latch of dlclkp holds done_n while clk is high, so the gate never
-* clips a pulse when done rises just after an edge.
+* clips a pulse when done rises just after an edge. done_n drives one gate
+* input, so inv_1 and dlclkp_1 are the smallest cells that serve.
 xdone_inv  done vss vss vdd vdd done_n sky130_fd_sc_hd__inv_1
 xclock_gate clk done_n vss vss vdd vdd clk_gated sky130_fd_sc_hd__dlclkp_1
 
 * Separate drivers keep the logic's load off the calibrator's clock.
+* clkbuf_4 drives the two flops and their wire, clkbuf_2 the logic's clock
+* input.
 xclock_cal   clk_gated vss vss vdd vdd clk_buf sky130_fd_sc_hd__clkbuf_4
 xclock_logic clk_gated vss vss vdd vdd clk_dig sky130_fd_sc_hd__clkbuf_2
 

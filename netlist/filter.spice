@@ -6,6 +6,8 @@
 .subckt filter inp inn outp outn nbias vcm b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
 
 * Input bias to vcm, 20 units on each side
+* 20 kOhm puts the high-pass corner with the outside 1 nF near 8 kHz and
+* loses only 0.02 dB against the 50 Ohm source.
 xrbp_1 inp rbp_1 vss sky130_fd_pr__res_high_po W=2 L=4.925
 xrbp_2 rbp_1 rbp_2 vss sky130_fd_pr__res_high_po W=2 L=4.925
 xrbp_3 rbp_2 rbp_3 vss sky130_fd_pr__res_high_po W=2 L=4.925

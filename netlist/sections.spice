@@ -8,6 +8,7 @@
 * S1, Q = 0.518
 * ----------------------------------------------------------------------------
 * R1 is five units on chip plus the 50 Ohm source, which the C values assume.
+* Five units (5 kOhm) keep the 1 mA buffer's 124 Ohm Rout near 2.5% of R.
 .subckt section_s1 in out fb mid pos nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
 
 * R1, 5 units
@@ -36,6 +37,7 @@ xbuffer pos fb out nbias vdd vss buffer
 * ----------------------------------------------------------------------------
 * S2, Q = 0.707
 * ----------------------------------------------------------------------------
+* Same resistors and buffer as S1, for the same reason.
 .subckt section_s2 in out fb mid pos nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
 
 * R1, 5 units
@@ -66,6 +68,8 @@ xbuffer pos fb out nbias vdd vss buffer
 * ----------------------------------------------------------------------------
 * R2 is 1.5 R1. The buffer's Rout and gain error add C1 (Rout + R1 e) to the
 * damping, and with equal resistors the section cannot reach its Q with margin.
+* At two and three units, C2 at code 0 is the buffer's input capacitance and
+* the bank's parasitics alone, with no fixed MIM part.
 .subckt section_s3 in out fb mid pos nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
 
 * R1, 2 units
