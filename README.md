@@ -112,8 +112,8 @@ Every missed or open row stands in signoff/pending with its reason.
 
 ## 5 Run times
 
-The whole of `.ci/run` took 126 s on this machine's 8 cores, and 11.8
-CPU-minutes in all. Within it, the signoff run took 108 s. Each
+The whole of `.ci/run` took 138 s on this machine's 8 cores, and 12.9
+CPU-minutes in all. Within it, the signoff run took 119 s. Each
 whole-circuit transient runs on one thread. A calibration run, with its AC
-and noise analyses, took 21 to 25 s, and a two-tone run 57 to 64 s, read
+and noise analyses, took 27 to 31 s, and a two-tone run 57 to 65 s, read
 from the run folders of the same CI run.
