@@ -10,6 +10,9 @@ CONFIG   := signoff/assefil.toml
 CELL_SOURCES := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SOURCES))
 
+# The drawn cell holds its children, which are not cells of their own.
+CORE_CHILDREN := buffer_s3 capbank_s3c1 capbank_s3c2
+
 .PHONY: all cells typ cal test test-scripts signoff pending plots core model im3sweep image
 all: cells cosim
 
@@ -17,7 +20,7 @@ all: cells cosim
 # Leaf cells
 # ----------------------------------------------------------------------------
 # xschem exits 1 with no netlist where HOME has no .xschem, so make it first.
-cells: $(CELL_NETLISTS)
+cells: $(CELL_NETLISTS) build/cells/core_q193.spice
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells "$$HOME/.xschem"
@@ -25,6 +28,9 @@ build/cells/%.spice: cells/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/cells -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+build/cells/core_q193.spice: netlist/core_q193.spice $(patsubst %,build/cells/%.spice,$(CORE_CHILDREN))
+	cat $^ > $@
 
 # ----------------------------------------------------------------------------
 # Whole circuit at one corner

@@ -39,14 +39,16 @@ vline4  b4  0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
 vline4n b4n 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
 
 * ----------------------------------------------------------------------------
-* One half of the cascade for each buffer under test
+* A whole differential cascade for each buffer under test
 * ----------------------------------------------------------------------------
-* Copy k opens section k. fb reaches out through 1 GH, so the operating point
-* is kept, and the test signal enters fb through 1 F. pos sits on mid at DC
-* and on 1 F to ground, which opens the positive path through C1 and R2.
-* The other sections stay closed, so each buffer sees its real load.
+* Copy k opens section k of the positive half. fb reaches out through 1 GH,
+* so the operating point is kept, and the test signal enters fb through 1 F.
+* pos sits on mid at DC and on 1 F to ground, which opens the positive path
+* through C1 and R2. Every other section stays closed, so each buffer sees
+* its real load. The negative half is there because S3's two halves are one
+* drawn cell, and it carries no signal.
 
-* copy 1
+* copy 1, S1 open
 vsource1 source1 0 0
 rsource1 source1 coupled1 50
 ccouple1 coupled1 in1 1n
@@ -58,11 +60,21 @@ vinject1   inject1 0 dc 0 ac 1
 lhold1     mid1 pos1 1g
 chold1     pos1 0 1
 xsection1_2 a1_1 a1_2 a1_2 m1_2 m1_2 nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xsection1_3 a1_2 out1 out1 m1_3 m1_3 nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload1 out1 0 1p
 rload1 out1 vcm 10k
+vsource1n source1n 0 0
+rsource1n source1n coupled1n 50
+ccouple1n coupled1n in1n 1n
+rinput1n  in1n vcm 20k
+xsection1_1n in1n a1_1n a1_1n m1_1n m1_1n nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection1_2n a1_1n a1_2n a1_2n m1_2n m1_2n nbias1 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+cload1n out1n 0 1p
+rload1n out1n vcm 10k
 
-* copy 2
+xsection1_3 a1_2 a1_2n out1 out1n out1 out1n m1_3 m1_3n m1_3 m1_3n nbias1
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
+
+* copy 2, S2 open
 vsource2 source2 0 0
 rsource2 source2 coupled2 50
 ccouple2 coupled2 in2 1n
@@ -74,18 +86,27 @@ cinject2   fb2 inject2 1
 vinject2   inject2 0 dc 0 ac 1
 lhold2     mid2 pos2 1g
 chold2     pos2 0 1
-xsection2_3 a2_2 out2 out2 m2_3 m2_3 nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload2 out2 0 1p
 rload2 out2 vcm 10k
+vsource2n source2n 0 0
+rsource2n source2n coupled2n 50
+ccouple2n coupled2n in2n 1n
+rinput2n  in2n vcm 20k
+xsection2_1n in2n a2_1n a2_1n m2_1n m2_1n nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection2_2n a2_1n a2_2n a2_2n m2_2n m2_2n nbias2 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+cload2n out2n 0 1p
+rload2n out2n vcm 10k
 
-* copy 3
+xsection2_3 a2_2 a2_2n out2 out2n out2 out2n m2_3 m2_3n m2_3 m2_3n nbias2
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
+
+* copy 3, S3 open
 vsource3 source3 0 0
 rsource3 source3 coupled3 50
 ccouple3 coupled3 in3 1n
 rinput3  in3 vcm 20k
 xsection3_1 in3 a3_1 a3_1 m3_1 m3_1 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 xsection3_2 a3_1 a3_2 a3_2 m3_2 m3_2 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xsection3_3 a3_2 out3 fb3 mid3 pos3 nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 lfeedback3 out3 fb3 1g
 cinject3   fb3 inject3 1
 vinject3   inject3 0 dc 0 ac 1
@@ -93,6 +114,17 @@ lhold3     mid3 pos3 1g
 chold3     pos3 0 1
 cload3 out3 0 1p
 rload3 out3 vcm 10k
+vsource3n source3n 0 0
+rsource3n source3n coupled3n 50
+ccouple3n coupled3n in3n 1n
+rinput3n  in3n vcm 20k
+xsection3_1n in3n a3_1n a3_1n m3_1n m3_1n nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection3_2n a3_1n a3_2n a3_2n m3_2n m3_2n nbias3 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+cload3n out3n 0 1p
+rload3n out3n vcm 10k
+
+xsection3_3 a3_2 a3_2n out3 out3n fb3 out3n mid3 m3_3n pos3 m3_3n nbias3
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
 * Closed cascade for Rout and gain error
@@ -105,10 +137,20 @@ xsection0_1 in0 o0_1 o0_1 m0_1 m0_1 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vd
 iprobe1 0 o0_1 dc 0 ac 0
 xsection0_2 o0_1 o0_2 o0_2 m0_2 m0_2 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
 iprobe2 0 o0_2 dc 0 ac 0
-xsection0_3 o0_2 o0_3 o0_3 m0_3 m0_3 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 iprobe3 0 o0_3 dc 0 ac 0
 cload0 o0_3 0 1p
 rload0 o0_3 vcm 10k
+vsource0n source0n 0 0
+rsource0n source0n coupled0n 50
+ccouple0n coupled0n in0n 1n
+rinput0n  in0n vcm 20k
+xsection0_1n in0n a0_1n a0_1n m0_1n m0_1n nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection0_2n a0_1n a0_2n a0_2n m0_2n m0_2n nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+cload0n out0n 0 1p
+rload0n out0n vcm 10k
+
+xsection0_3 o0_2 a0_2n o0_3 out0n o0_3 out0n m0_3 m0_3n m0_3 m0_3n nbias0
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
 * Analyses

@@ -46,7 +46,6 @@ ccouple_p coupled_p in_p 1n
 rinput_p  in_p vcm 20k
 xs1_p in_p s1_p s1_p mid1_p mid1_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 xs2_p s1_p s2_p s2_p mid2_p mid2_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xs3_p s2_p out_p out_p mid3_p mid3_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload_p out_p 0 1p
 rload_p out_p vcm 10k
 
@@ -55,9 +54,11 @@ ccouple_n coupled_n in_n 1n
 rinput_n  in_n vcm 20k
 xs1_n in_n s1_n s1_n mid1_n mid1_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 xs2_n s1_n s2_n s2_n mid2_n mid2_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xs3_n s2_n out_n out_n mid3_n mid3_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cload_n out_n 0 1p
 rload_n out_n vcm 10k
+
+xs3 s2_p s2_n out_p out_n out_p out_n mid3_p mid3_n mid3_p mid3_n nbias
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
 * Steps into S2 and S3
@@ -69,28 +70,32 @@ vstep2_n step2_source_n 0 pulse(0.9 0.895 5n 100p 100p 1u 2u)
 
 rstep2_p step2_source_p step2_in_p 120
 xstep2_s2_p step2_in_p step2_s2_p step2_s2_p step2_mid2_p step2_mid2_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xstep2_s3_p step2_s2_p step2_out_p step2_out_p step2_mid3_p step2_mid3_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cstep2_p step2_out_p 0 1p
 rstep2_load_p step2_out_p vcm 10k
 
 rstep2_n step2_source_n step2_in_n 120
 xstep2_s2_n step2_in_n step2_s2_n step2_s2_n step2_mid2_n step2_mid2_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xstep2_s3_n step2_s2_n step2_out_n step2_out_n step2_mid3_n step2_mid3_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cstep2_n step2_out_n 0 1p
 rstep2_load_n step2_out_n vcm 10k
+
+xstep2_s3 step2_s2_p step2_s2_n step2_out_p step2_out_n step2_out_p step2_out_n
++ step2_mid3_p step2_mid3_n step2_mid3_p step2_mid3_n nbias
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 vstep3_p step3_source_p 0 pulse(0.9 0.905 5n 100p 100p 1u 2u)
 vstep3_n step3_source_n 0 pulse(0.9 0.895 5n 100p 100p 1u 2u)
 
 rstep3_p step3_source_p step3_in_p 120
-xstep3_s3_p step3_in_p step3_out_p step3_out_p step3_mid3_p step3_mid3_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cstep3_p step3_out_p 0 1p
 rstep3_load_p step3_out_p vcm 10k
 
 rstep3_n step3_source_n step3_in_n 120
-xstep3_s3_n step3_in_n step3_out_n step3_out_n step3_mid3_n step3_mid3_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 cstep3_n step3_out_n 0 1p
 rstep3_load_n step3_out_n vcm 10k
+
+xstep3_s3 step3_in_p step3_in_n step3_out_p step3_out_n step3_out_p step3_out_n
++ step3_mid3_p step3_mid3_n step3_mid3_p step3_mid3_n nbias
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
 * Analyses

@@ -52,11 +52,13 @@ xrbn_20 rbn_19 vcm vss sky130_fd_pr__res_high_po W=2 L=4.925
 * Positive half
 xs1_p inp s1_p s1_p mid1_p mid1_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 xs2_p s1_p s2_p s2_p mid2_p mid2_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xs3_p s2_p outp outp mid3_p mid3_p nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
 
 * Negative half
 xs1_n inn s1_n s1_n mid1_n mid1_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 xs2_n s1_n s2_n s2_n mid2_n mid2_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
-xs3_n s2_n outn outn mid3_n mid3_n nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s3
+
+* S3, both halves in the drawn cell
+xs3 s2_p s2_n outp outn outp outn mid3_p mid3_n mid3_p mid3_n nbias
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 .ends filter

@@ -1,6 +1,6 @@
 * ============================================================================
 * sections.spice
-* Sallen-Key sections S1, S2 and S3 of one half
+* Sallen-Key sections S1 and S2 of one half
 * ============================================================================
 * The filter ties fb to out and pos to mid. Benches open them.
 
@@ -62,30 +62,3 @@ xc2 mid b0 b1 b2 b3 b4 vss capbank_s2c2
 xbuffer pos fb out nbias vdd vss buffer
 
 .ends section_s2
-
-* ----------------------------------------------------------------------------
-* S3, Q = 1.932
-* ----------------------------------------------------------------------------
-* R2 is 1.5 R1. The buffer's Rout and gain error add C1 (Rout + R1 e) to the
-* damping, and with equal resistors the section cannot reach its Q with margin.
-* At two and three units, C2 at code 0 is the buffer's input capacitance and
-* the bank's parasitics alone, with no fixed MIM part.
-.subckt section_s3 in out fb mid pos nbias b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
-
-* R1, 2 units
-xr1_1 in r1_1 vss sky130_fd_pr__res_high_po W=2 L=4.925
-xr1_2 r1_1 x vss sky130_fd_pr__res_high_po W=2 L=4.925
-
-* R2, 3 units
-xr2_1 x r2_1 vss sky130_fd_pr__res_high_po W=2 L=4.925
-xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po W=2 L=4.925
-xr2_3 r2_2 mid vss sky130_fd_pr__res_high_po W=2 L=4.925
-
-* C1 from x to out, C2 from mid to vss
-xc1 x out b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vss capbank_s3c1
-xc2 mid b0 b1 b2 b3 b4 vss capbank_s3c2
-
-* Follower
-xbuffer pos fb out nbias vdd vss buffer_s3
-
-.ends section_s3
