@@ -48,19 +48,8 @@ C {devices/lab_pin.sym} 580 400 0 0 {name=l22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matched to M5} 660 380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 0 0 0 {name=CW0 m=1 value=20f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l25 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {estimated wire load, out} 830 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 920 0 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l27 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {estimated wire load, mirror} 950 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 0 0 0 {name=CW2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1040 -30 0 0 {name=l29 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1040 30 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {estimated wire load, tail} 1070 -10 0 0 0.2 0.2 {}
 T {Input capacitance is most of C2 in S3.} -400 -300 0 0 0.2 0.2 {}
 T {pfet_01v8 Vsg near 1.15 V at ss, -40 C sets the mirror node,} -400 -280 0 0 0.2 0.2 {}
 T {so longer mirror devices would push M1 out of saturation at the top of the input range.} -400 -260 0 0 0.2 0.2 {}
 T {The 3.3 mA tail is split in two because the kit bins stop at W = 1010 um.} -400 -240 0 0 0.2 0.2 {}
+T {No wire loads here, since the drawn cell core_q193 gives its own.} -400 -220 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 # fixed     (w, l, count) of the fixed cap_mim_m3_1 part, um
 # unit      (w, l) of one switched unit, um; bit k repeats it 2**k times
 # switch    width of the bit 0 switch, um; bit k is 2**k times as wide
-# wire_ff   estimated wire load on top, fF
+# wire_ff   estimated wire load on top, fF, 0 in the drawn cell
 # why       reason for each size, written beside the devices
 
 BANKS = {
@@ -42,11 +42,11 @@ BANKS = {
                          why=dict(fixed="C(0) of S2 C2 less parasitics and buffer input", unit="3.23% of C(0), off state counted",
                                   switch="Ron C of a unit near 1% of 1/w0")),
     "capbank_s3c1": dict(style="floating", fixed=(24.136, 24.136, 2), unit=(6.348, 6.348),
-                         switch=(2.0, 4.0), wire_ff=20,
+                         switch=(2.0, 4.0), wire_ff=0,
                          why=dict(fixed="C(0) of S3 C1 less parasitics", unit="3.23% of C(0), off state counted",
                                   switch="Ron C of a unit near 1% of 1/w0")),
     "capbank_s3c2": dict(style="grounded", fixed=(1.000, 1.000, 0), unit=(1.100, 1.100),
-                         switch=(0.42,), wire_ff=3,
+                         switch=(0.42,), wire_ff=0,
                          why=dict(fixed="none, buffer input and parasitics make C(0)", unit="sets C(12), steps 2.0% of C(0)",
                                   switch="Ron C of a unit near 1% of 1/w0")),
     "capbank_replica": dict(style="grounded", fixed=(4.57, 4.57, 29), unit=(4.57, 4.57),
@@ -158,8 +158,11 @@ def draw(name, bank):
         sheet.text(x + 200, y, f"bit {bit}, {scale} units, switch {scale}x")
     sheet.text(0, -120, f"unit, {why['unit']}; switch, {why['switch']}")
 
-    sheet.wire_load("CW", -200, -200, "top", f"{bank['wire_ff']}f")
-    sheet.text(-260, -270, "estimated wire load")
+    if bank["wire_ff"]:
+        sheet.wire_load("CW", -200, -200, "top", f"{bank['wire_ff']}f")
+        sheet.text(-260, -270, "estimated wire load")
+    else:
+        sheet.text(-260, -270, "no wire load, the drawn cell gives its own")
 
     header = ["v {xschem version=3.4.5 file_version=1.2}",
               "G {}", "K {}", "V {}", "S {}", "E {}",
