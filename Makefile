@@ -67,6 +67,21 @@ plots:
 	python3 scripts/plot.py $(RUN) doc/plots
 
 # ----------------------------------------------------------------------------
+# Crossings of the specification's ranges
+# ----------------------------------------------------------------------------
+# The benches run once at each crossing, outside CI; the rows' figures land
+# in build/crossings/spec/table.md and values.csv.
+CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low_supply,ff_cold_low_supply,ss_hot_high_supply
+CROSSING_BENCHES := section switch replica calibration twotone loop
+JOBS ?= 4
+
+.PHONY: crossings
+crossings: all
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
 core model im3sweep image:

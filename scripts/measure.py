@@ -73,7 +73,7 @@ def gain_db_at(frequency, gain_db, target):
 
 
 def response(frequency, real, imaginary):
-    """Cutoff, image attenuation and signed droop of a low-pass response.
+    """Gain at 1 MHz, cutoff, image attenuation and signed droop of a low-pass response.
 
     The cutoff is the first frequency above the reference at which the gain
     falls 3 dB below the gain at 1 MHz.
@@ -103,6 +103,7 @@ def response(frequency, real, imaginary):
                   + fraction * (math.log10(frequency[high]) - math.log10(frequency[low])))
 
     return {
+        "passband_gain_db": reference_db,
         "cutoff_mhz": 10 ** log_cutoff / 1e6,
         "image_db": reference_db - gain_db_at(frequency, gain_db, IMAGE_HZ),
         "droop_db": reference_db - gain_db_at(frequency, gain_db, PASSBAND_HZ),

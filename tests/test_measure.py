@@ -63,6 +63,27 @@ def test_response_of_butterworth():
     assert figures["droop_db"] == pytest.approx(0.28, abs=0.03)
 
 
+def test_response_reads_passband_gain(tmp_path):
+    # The case's gain is 0.98, and half of it reads 6.02 dB lower.
+    rows = []
+    for line in (CASES / "response_butterworth.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        frequency, real, imaginary = map(float, line.split())
+        rows.append(f"{frequency:.9e} {0.5 * real:.9e} {0.5 * imaginary:.9e}")
+    halved = tmp_path / "halved.txt"
+    halved.write_text("\n".join(rows) + "\n")
+
+    code, figures, _ = run("response", CASES / "response_butterworth.txt")
+    assert code == 0
+    assert figures["passband_gain_db"] == pytest.approx(-0.175, abs=0.01)
+
+    code, figures, _ = run("response", halved)
+    assert code == 0
+    assert figures["passband_gain_db"] == pytest.approx(-6.196, abs=0.02)
+    assert figures["cutoff_mhz"] == pytest.approx(75.0, rel=0.005)
+
+
 def test_response_keeps_droop_sign():
     code, figures, _ = run("response", CASES / "response_peaking.txt")
     assert code == 0
