@@ -62,9 +62,16 @@ pending:
 	@cat signoff/pending
 
 # Datasheet plots from the last signoff run; RUN picks another run folder.
+# The code plot needs make codesweep first.
 RUN ?= build/signoff/assefil
 plots:
-	python3 scripts/plot.py $(RUN) doc/plots
+	python3 scripts/plot.py $(RUN) doc/plots --sweep build/codesweep
+
+# Cutoff at every code at typical and the two slow corners, outside CI
+.PHONY: codesweep
+codesweep: all
+	signoff sim bench/crossings.toml codesweep --corner tt,slow_cold,slow_hot \
+	    -j 3 --out build/codesweep
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges

@@ -6,13 +6,17 @@
 """Draws the datasheet's plots from the files that the calibration and
 two-tone benches leave in a signoff run folder.
 
-    plot.py RUN_FOLDER OUTPUT_FOLDER
+    plot.py RUN_FOLDER OUTPUT_FOLDER [--sweep SWEEP_FOLDER]
 
 RUN_FOLDER is a folder that signoff wrote, such as build/signoff/assefil.
-Every corner found is drawn; a missing bench output is an error.
+SWEEP_FOLDER holds the codesweep bench's runs (make codesweep), drawn with
+the codes that the calibration in RUN_FOLDER chose. Every corner found is
+drawn; a missing bench output is an error.
 """
 
+import argparse
 import pathlib
+import re
 import sys
 
 import numpy
@@ -121,14 +125,78 @@ def plot_twotone(run, output, pyplot):
     pyplot.close(figure)
 
 
+# ----------------------------------------------------------------------------
+# Cutoff at every code
+# ----------------------------------------------------------------------------
+def read_sweep(path):
+    """Cutoff in MHz at each code from a codesweep run log."""
+    cutoffs = {}
+    code = None
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"code (\d+)", line.strip())
+        if match:
+            code = int(match.group(1))
+            continue
+        match = re.fullmatch(r"sweep_cutoff_mhz = (\S+)", line.strip())
+        if match:
+            if code is None or code in cutoffs:
+                raise measure.MeasureError(f"{path}: a cutoff without its code")
+            cutoffs[code] = float(match.group(1))
+            code = None
+    if sorted(cutoffs) != list(range(32)):
+        raise measure.MeasureError(f"{path}: {len(cutoffs)} of 32 codes")
+    return [cutoffs[code] for code in range(32)]
+
+
+def read_chosen(path):
+    """Code that the calibration chose, from its run log."""
+    found = re.findall(r"^code = (\d+)$", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: {len(found)} chosen codes")
+    return int(found[0])
+
+
+def plot_codes(run, sweep, output, pyplot):
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.0), dpi=100)
+    chosen = find(run, "calibration", "run.log")
+
+    for corner, path in find(sweep, "codesweep", "run.log").items():
+        cutoffs = read_sweep(path)
+        axes.plot(range(32), cutoffs, color=COLOURS[corner], marker="o",
+                  markersize=2.5, linewidth=1.0, label=corner)
+        if corner in chosen:
+            code = read_chosen(chosen[corner])
+            axes.plot([code], [cutoffs[code]], color=COLOURS[corner], marker="s",
+                      markersize=8, fillstyle="none")
+            axes.annotate(f"code {code}, {cutoffs[code]:.1f} MHz", (code, cutoffs[code]),
+                          textcoords="offset points", xytext=(6, 6), fontsize=8,
+                          color=COLOURS[corner])
+
+    axes.axhspan(67.5, 82.5, color="grey", alpha=0.12, label="67.5 to 82.5 MHz")
+    axes.axhline(75, color="grey", linewidth=0.6)
+    axes.set_xlim(-0.5, 31.5)
+    axes.set_xlabel("Code")
+    axes.set_ylabel("Cutoff (MHz)")
+    axes.set_title("Cutoff at every code, squares at the calibrated code")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(output / "codes.png")
+    pyplot.close(figure)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print(__doc__.strip(), file=sys.stderr)
-        return 2
-    run, output = pathlib.Path(argv[0]), pathlib.Path(argv[1])
-    if not run.is_dir():
-        print(f"plot.py: no run folder {run}", file=sys.stderr)
-        return 1
+    parser = argparse.ArgumentParser(prog="plot.py")
+    parser.add_argument("run")
+    parser.add_argument("output")
+    parser.add_argument("--sweep")
+    arguments = parser.parse_args(argv)
+    run, output = pathlib.Path(arguments.run), pathlib.Path(arguments.output)
+    sweep = pathlib.Path(arguments.sweep) if arguments.sweep else None
+    for folder in (run, sweep):
+        if folder is not None and not folder.is_dir():
+            print(f"plot.py: no run folder {folder}", file=sys.stderr)
+            return 1
 
     import matplotlib
     matplotlib.use("Agg")
@@ -138,6 +206,8 @@ def main(argv):
     try:
         plot_response(run, output, pyplot)
         plot_twotone(run, output, pyplot)
+        if sweep is not None:
+            plot_codes(run, sweep, output, pyplot)
     except measure.MeasureError as error:
         print(f"plot.py: {error}", file=sys.stderr)
         return 1
