@@ -14,7 +14,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(CELL_SOURCES))
 CORE_CHILDREN := buffer_s3 capbank_s3c1 capbank_s3c2
 
 .PHONY: all cells typ cal test test-scripts signoff pending plots core model im3sweep image
-all: cells cosim
+all: cells cosim layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -89,9 +89,34 @@ crossings: all
 	@cat build/crossings/spec/table.md
 
 # ----------------------------------------------------------------------------
+# Drawn section S3
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core_q193.gds
+
+# Magic goes on after a script error, so the old GDS goes first.
+build/layout/core_q193.gds: layout/core_q193.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/draw.log 2>&1 \
+	    < /dev/null || { cat build/layout/draw.log; exit 1; }
+	@test -s $@ || { cat build/layout/draw.log; echo "magic wrote no $@" >&2; exit 1; }
+
+# Sign-off of the cell alone, then the section and two-tone benches at tt
+# with its extraction in the filter (bench/extracted.toml).
+core: all
+	signoff run signoff/core.toml
+	signoff sim bench/extracted.toml section --corner tt --out build/core/section \
+	    | grep -E '^(section|row)'
+	signoff sim bench/extracted.toml twotone --corner tt --samples 0 --out build/core/twotone \
+	    | grep -E '^(twotone|row)'
+
+# ----------------------------------------------------------------------------
 # Not built yet
 # ----------------------------------------------------------------------------
-core model im3sweep image:
+model im3sweep image:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
