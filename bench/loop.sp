@@ -127,16 +127,21 @@ xsection3_3 a3_2 a3_2n out3 out3n fb3 out3n mid3 m3_3n pos3 m3_3n nbias3
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
-* Closed cascade for Rout and gain error
+* Closed cascade for Rout, gain error and input capacitance
 * ----------------------------------------------------------------------------
+* Each buffer's input reaches its mid node through a 0 V source, whose current
+* gives the input capacitance.
 vsource0 source0 0 dc 0 ac 1
 rsource0 source0 coupled0 50
 ccouple0 coupled0 in0 1n
 rinput0  in0 vcm 20k
-xsection0_1 in0 o0_1 o0_1 m0_1 m0_1 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xsection0_1 in0 o0_1 o0_1 m0_1 p0_1 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+vsense1 m0_1 p0_1 0
 iprobe1 0 o0_1 dc 0 ac 0
-xsection0_2 o0_1 o0_2 o0_2 m0_2 m0_2 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xsection0_2 o0_1 o0_2 o0_2 m0_2 p0_2 nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+vsense2 m0_2 p0_2 0
 iprobe2 0 o0_2 dc 0 ac 0
+vsense3 m0_3 p0_3 0
 iprobe3 0 o0_3 dc 0 ac 0
 cload0 o0_3 0 1p
 rload0 o0_3 vcm 10k
@@ -149,7 +154,7 @@ xsection0_2n a0_1n a0_2n a0_2n m0_2n m0_2n nbias0 b0 b1 b2 b3 b4 b0n b1n b2n b3n
 cload0n out0n 0 1p
 rload0n out0n vcm 10k
 
-xsection0_3 o0_2 a0_2n o0_3 out0n o0_3 out0n m0_3 m0_3n m0_3 m0_3n nbias0
+xsection0_3 o0_2 a0_2n o0_3 out0n o0_3 out0n m0_3 m0_3n p0_3 m0_3n nbias0
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
@@ -171,6 +176,8 @@ foreach code 0 31
   meas ac margin1 find phase1 at = crossing1
   let follow1 = real(v(o0_1) / v(m0_1))
   meas ac gain1 find follow1 at = 1e6
+  let input1 = 1e15 * imag(i(vsense1) / v(p0_1)) / (2 * pi * frequency)
+  meas ac capacitance1 find input1 at = 75e6
   let loop2 = -v(a2_2) / v(fb2)
   let magnitude2 = vdb(loop2)
   let phase2 = 180 + 180 / pi * cph(loop2)
@@ -178,6 +185,8 @@ foreach code 0 31
   meas ac margin2 find phase2 at = crossing2
   let follow2 = real(v(o0_2) / v(m0_2))
   meas ac gain2 find follow2 at = 1e6
+  let input2 = 1e15 * imag(i(vsense2) / v(p0_2)) / (2 * pi * frequency)
+  meas ac capacitance2 find input2 at = 75e6
   let loop3 = -v(out3) / v(fb3)
   let magnitude3 = vdb(loop3)
   let phase3 = 180 + 180 / pi * cph(loop3)
@@ -185,24 +194,29 @@ foreach code 0 31
   meas ac margin3 find phase3 at = crossing3
   let follow3 = real(v(o0_3) / v(m0_3))
   meas ac gain3 find follow3 at = 1e6
+  let input3 = 1e15 * imag(i(vsense3) / v(p0_3)) / (2 * pi * frequency)
+  meas ac capacitance3 find input3 at = 75e6
   echo "buffer of s1 at code $code"
   let ugb = crossing1 / 1e9
   let error = 1 - gain1
   echo "ugb_ghz = $&ugb"
   echo "phase_margin_deg = $&margin1"
   echo "gain_error = $&error"
+  echo "cin_ff = $&capacitance1"
   echo "buffer of s2 at code $code"
   let ugb = crossing2 / 1e9
   let error = 1 - gain2
   echo "ugb_ghz = $&ugb"
   echo "phase_margin_deg = $&margin2"
   echo "gain_error = $&error"
+  echo "cin_ff = $&capacitance2"
   echo "buffer of s3 at code $code"
   let ugb = crossing3 / 1e9
   let error = 1 - gain3
   echo "ugb_ghz = $&ugb"
   echo "phase_margin_deg = $&margin3"
   echo "gain_error = $&error"
+  echo "cin_ff = $&capacitance3"
   alter vsource0 ac = 0
   alter iprobe1 ac = 1
   ac lin 1 1e6 1e6

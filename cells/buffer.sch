@@ -12,25 +12,25 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -380 0 0 {name=p3 lab=nbias}
 C {devices/iopin.sym} -400 -360 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.3 W=150 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.3 W=200 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=tail}
-T {pair, weak inversion for tail headroom, L 0.3 keeps Cin low} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.3 W=150 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pair, 200 um puts the tail 170 mV above Vdsat at fs_cold, L 0.3 for gds} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.3 W=200 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {matched to M1} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.3 W=450 nf=18 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.2 W=600 nf=24 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {mirror, L 0.3 trades gain against headroom} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=0.3 W=450 nf=18 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {mirror, L 0.2 and 600 um for a Vsg of 1.07 V at sf_cold} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=0.2 W=600 nf=24 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=out}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 220 370 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail, 10 diodes, 1.0 mA} 260 380 0 0 0.2 0.2 {}
+T {tail, 10 bias diodes, 1.0 mA} 260 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 0 0 0 {name=CW0 m=1 value=10f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l21 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l22 sig_type=std_logic lab=vss}
@@ -55,5 +55,6 @@ C {devices/lab_pin.sym} 1040 -30 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1040 30 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {estimated wire load, tail} 1070 -10 0 0 0.2 0.2 {}
 T {Input capacitance is part of C2 and is counted in its bank.} -400 -300 0 0 0.2 0.2 {}
-T {pfet_01v8 Vsg near 1.15 V at ss, -40 C sets the mirror node,} -400 -280 0 0 0.2 0.2 {}
-T {so longer mirror devices would push M1 out of saturation at the top of the input range.} -400 -260 0 0 0.2 0.2 {}
+T {The mirror's Vsg at sf, 1.62 V, -40 C sets M1's drain. At L 0.3 it is 1.17 V and M1 leaves} -400 -280 0 0 0.2 0.2 {}
+T {saturation at the signal peak, so the mirror is L 0.2. Gain error is gds1/gm + gds4/gm.} -400 -260 0 0 0.2 0.2 {}
+T {The pair body is tied to its source (deep n-well), which gives the tail 40 mV more room.} -400 -240 0 0 0.2 0.2 {}

@@ -12,44 +12,57 @@ C {devices/iopin.sym} -400 -400 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -400 -380 0 0 {name=p3 lab=nbias}
 C {devices/iopin.sym} -400 -360 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -340 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.3 W=280 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=0.3 W=800 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=tail}
-T {pair, Rout near 40 Ohm, weak inversion for tail headroom} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.3 W=280 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pair, 800 um puts the tail 170 mV above Vdsat at fs_cold and slow_cold} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.3 W=800 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {matched to M1} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.2 W=800 nf=32 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.2 W=850 nf=34 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {mirror, short for a high mirror pole, wide for headroom} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=0.2 W=800 nf=32 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {mirror half, L 0.2 for gain error, 1700 um a side for a Vsg of 1.08 V at sf_cold} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=0.2 W=850 nf=34 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {matched to M3} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 L=0.35 W=952 nf=34 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {matched to M3 and M7} 460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M7 L=0.2 W=850 nf=34 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l27 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {parallel with M3, a device stops at 1010 um} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M8 L=0.2 W=850 nf=34 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 420 -230 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l30 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 420 -170 0 0 {name=l31 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {parallel with M4} 460 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 L=0.35 W=1008 nf=36 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {tail half, 17 diodes, 1.7 mA} 260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M6 L=0.35 W=952 nf=34 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail half, 18 bias diodes, 1.8 mA} 260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M6 L=0.35 W=1008 nf=36 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {matched to M5} 660 380 0 0 0.2 0.2 {}
-T {Input capacitance is most of C2 in S3.} -400 -300 0 0 0.2 0.2 {}
-T {pfet_01v8 Vsg near 1.15 V at ss, -40 C sets the mirror node,} -400 -280 0 0 0.2 0.2 {}
-T {so longer mirror devices would push M1 out of saturation at the top of the input range.} -400 -260 0 0 0.2 0.2 {}
-T {The 3.3 mA tail is split in two because the kit bins stop at W = 1010 um.} -400 -240 0 0 0.2 0.2 {}
-T {No wire loads here, since the drawn cell core_q193 gives its own.} -400 -220 0 0 0.2 0.2 {}
+T {Input capacitance is part of C2 in S3, and gain error and Rout set its Q ceiling.} -400 -300 0 0 0.2 0.2 {}
+T {The mirror's Vsg at sf, 1.62 V, -40 C sets M1's drain, and the pair's Vgs at fs, -40 C} -400 -280 0 0 0.2 0.2 {}
+T {sets the tail's drain. A wide L 0.2 mirror and a wide pair leave 150 mV plus margin to both.} -400 -260 0 0 0.2 0.2 {}
+T {The pair body is tied to its source (deep n-well), which gives the tail 40 mV more room.} -400 -240 0 0 0.2 0.2 {}
+T {Tail and mirror are split in two because the kit bins stop at W = 1010 um.} -400 -220 0 0 0.2 0.2 {}
+T {No wire loads here, since the drawn cell core_q193 gives its own.} -400 -200 0 0 0.2 0.2 {}
