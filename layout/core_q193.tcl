@@ -38,15 +38,17 @@ set size(c2_unit)      1.1     ;# C2 unit MIM side
 set size(c2_nfet_w)    0.42    ;# C2 nfet_01v8 per unit
 set size(c2_nfet_l)    0.15
 
-set size(pair_w)       280     ;# nfet_01v8_lvt input pair, each side
+set size(pair_w)       800     ;# nfet_01v8_lvt input pair, each side
 set size(pair_l)       0.3
-set size(pair_nf)      10
-set size(mirror_w)     800     ;# pfet_01v8 mirror, each side
+set size(pair_nf)      32
+set size(mirror_w)     850     ;# pfet_01v8 mirror, each device
 set size(mirror_l)     0.2
-set size(mirror_nf)    32
-set size(tail_w)       952     ;# nfet_01v8 tail, each of two
+set size(mirror_nf)    34
+set size(mirror_n)     2       ;# mirror devices in parallel, each side
+set size(tail_w)       1008    ;# nfet_01v8 tail, each device
 set size(tail_l)       0.35
-set size(tail_nf)      34
+set size(tail_nf)      36
+set size(tail_n)       2       ;# tail devices in parallel
 
 set size(column)       8       ;# MIM units in one column at most
 set size(finger_c1n)   2.0     ;# widest switch finger, C1 nfet
@@ -93,6 +95,7 @@ proc viastack {x y a b} {
 # Wire of a given width from point to point, horizontal or vertical.
 proc route {layer width x1 y1 x2 y2} {
     set h [expr {$width / 2.0}]
+    foreach v {x1 y1 x2 y2} { set $v [ongrid [set $v]] }
     if {$y1 == $y2} {
         rect $layer [expr {min($x1,$x2) - $h}] [expr {$y1 - $h}] [expr {max($x1,$x2) + $h}] [expr {$y1 + $h}]
     } else {
@@ -141,11 +144,13 @@ proc ring {kind x y gw gh} {
 set cellcount 0
 proc mos {type w l nf x y} {
     global cellcount
+    set x [ongrid $x]
+    set y [ongrid $y]
     incr cellcount
     set name "${type}_$cellcount"
     kitdevice $name sky130_fd_pr__$type [list w $w l $l nf $nf guard 0 \
         topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100]
-    load $::half
+    load $::target
     box values 0 0 0 0
     put $name $x $y
     set effective [expr {$nf > 1 ? max($l, 0.185) : $l}]
@@ -245,11 +250,13 @@ proc bitswitch {type wtotal l finger x y xleft xright xgate} {
 # axis and the bottom plates on its right, as the generator draws them.
 proc column {s n x y} {
     global cellcount
+    set x [ongrid $x]
+    set y [ongrid $y]
     incr cellcount
     set s [ongrid $s]
     set name "mim_$cellcount"
     kitdevice $name sky130_fd_pr__cap_mim_m3_1 [list w $s l $s nx 1 ny $n tconnect 1 bconnect 1]
-    load $::half
+    load $::target
     box values 0 0 0 0
     put $name $x $y
     # The generator centres the bounding box, which holds the bottom
@@ -271,6 +278,7 @@ set column_gap 1.6
 # Half cell
 # ----------------------------------------------------------------------------
 set half core_q193_half
+set target $half
 load $half -silent
 box values 0 0 0 0
 
@@ -278,16 +286,19 @@ box values 0 0 0 0
 set spine_x 1.0
 
 # Buffer: tail row, input pair in deep n-well, mirror row.
-set tail_nf [expr {2 * $size(tail_nf)}]
+set tail_nf [expr {$size(tail_n) * $size(tail_nf)}]
 set tail_finger [expr {$size(tail_w) / double($size(tail_nf))}]
 set pair_nf [expr {2 * $size(pair_nf)}]
 set pair_finger [expr {$size(pair_w) / double($size(pair_nf))}]
-set mirror_nf [expr {2 * $size(mirror_nf)}]
+set mirror_nf [expr {2 * $size(mirror_n) * $size(mirror_nf)}]
 set mirror_finger [expr {$size(mirror_w) / double($size(mirror_nf))}]
 
 set tail_pitch [expr {max($size(tail_l), 0.185) + 0.29}]
 set tail_half [expr {$tail_nf / 2.0 * $tail_pitch + 0.145}]
-set buffer_x [ongrid [expr {4.0 + $tail_half + 0.8}]]
+set pair_pitch [expr {$size(pair_l) + 0.29}]
+set mirror_pitch [expr {max($size(mirror_l), 0.185) + 0.29}]
+set buffer_half [expr {max($tail_half, max($pair_nf / 2.0 * $pair_pitch + 3.9, $mirror_nf / 2.0 * $mirror_pitch + 0.2)) + 0.8}]
+set buffer_x [ongrid [expr {4.0 + $buffer_half}]]
 
 # tail
 set tail_y [ongrid [expr {1.5 + $tail_finger / 2.0 + 0.275 + 0.165 + 0.6}]]
@@ -343,7 +354,7 @@ cut via1 [expr {$buffer_x + $pair_gw / 2.0}] $y_tail_p
 strap $pair $drains_b [expr {$y_out_p - 1.5}] [expr {$y_out_p + 1.5}]
 strap $pair $drains_a [expr {$y_mirror_p - 1.5}] [expr {$y_mirror_p + 1.5}]
 
-set outer_x [expr {$buffer_x + $tail_gw / 2.0 + 3.0}]
+set outer_x [expr {$buffer_x + $buffer_half + 3.0}]
 foreach {side drains net} [list top $drains_a in bottom $drains_b fb] {
     set yc [dict get $pair $side]
     foreach k $drains {
@@ -449,8 +460,39 @@ proc bitslot {unit units fingerwidth lines} {
     return [expr {max($colwidth, $fingerwidth + $lines)}]
 }
 
-# C2: grounded bank, nfet_01v8 switches in the substrate
-set c2_x0 4.0
+# Width of the shared C1 array in the top cell, which the C2 plate riser
+# must clear: fixed MIMs p n at each end, a dummy column inside each, and
+# the unit columns of both halves between.
+set c1_columns 0
+for {set bit 0} {$bit < $size(bits)} {incr bit} {
+    incr c1_columns [expr {2 * int(ceil((1 << $bit) / double($size(column))))}]
+}
+set array_width [expr {2 * $size(c1_fixed_n) * ([column_width $size(c1_fixed)] + $column_gap) \
+    + ($c1_columns + 2) * ([column_width $size(c1_unit)] + $column_gap) - $column_gap}]
+
+# C1: floating bank on the inner side, transmission gates in one deep n-well
+# tied to out. Its units are drawn in the top cell.
+set c1_x0 4.0
+set c1_w_n [expr {$size(finger_c1n)}]
+set c1_w_p [expr {$size(finger_c1p)}]
+set c1_ring_bottom $switch_y0
+set c1_nfet_y [expr {$c1_ring_bottom + 3.5 + $c1_w_n / 2.0 + 0.5}]
+set c1_pring_top [expr {$c1_nfet_y + $c1_w_n / 2.0 + 1.3}]
+set c1_pfet_y [expr {$c1_pring_top + 2.0 + 0.5 + $c1_w_p / 2.0}]
+set c1_ring_top [expr {$c1_pfet_y + $c1_w_p / 2.0 + 1.3}]
+set x [expr {$c1_x0 + 3.0}]
+set c1_slots {}
+for {set bit 0} {$bit < $size(bits)} {incr bit} {
+    set units [expr {1 << $bit}]
+    set nf [expr {max(1, int(ceil($size(c1_pfet_w) * $units / $size(finger_c1p) - 1e-6)))}]
+    set slot [expr {$nf * 0.99 + 0.3 + 6.0}]
+    lappend c1_slots [list $x $slot]
+    set x [expr {$x + $slot}]
+}
+set c1_x1 [expr {$x + 3.0}]
+
+# C2: grounded bank on the outer side, nfet_01v8 switches in the substrate
+set c2_x0 [expr {$c1_x1 + 6.0}]
 set c2_w_max [expr {min($size(finger_c2n), $size(c2_nfet_w) * 16)}]
 set c2_ring_bottom [expr {$switch_y0}]
 set c2_switch_y [expr {$c2_ring_bottom + 1.5 + $c2_w_max / 2.0 + 0.5}]
@@ -467,34 +509,13 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     set x [expr {$x + $slot}]
 }
 set c2_x1 $x
-
-# C1: floating bank, transmission gates in one deep n-well tied to out
-set c1_x0 [expr {$c2_x1 + 6.0}]
-set c1_w_n [expr {$size(finger_c1n)}]
-set c1_w_p [expr {$size(finger_c1p)}]
-set c1_ring_bottom $switch_y0
-set c1_nfet_y [expr {$c1_ring_bottom + 3.5 + $c1_w_n / 2.0 + 0.5}]
-set c1_pring_top [expr {$c1_nfet_y + $c1_w_n / 2.0 + 1.3}]
-set c1_pfet_y [expr {$c1_pring_top + 2.0 + 0.5 + $c1_w_p / 2.0}]
-set c1_ring_top [expr {$c1_pfet_y + $c1_w_p / 2.0 + 1.3}]
-set x [expr {$c1_x0 + 3.0}]
-set c1_slots {}
-for {set bit 0} {$bit < $size(bits)} {incr bit} {
-    set units [expr {1 << $bit}]
-    set nf [expr {max(1, int(ceil($size(c1_pfet_w) * $units / $size(finger_c1p) - 1e-6)))}]
-    set width [expr {$nf * 0.99 + 0.3}]
-    set slot [bitslot $size(c1_unit) $units $width 6.0]
-    lappend c1_slots [list $x $slot]
-    set x [expr {$x + $slot}]
-}
-set fixed_x $x
-set x [expr {$x + [column_width $size(c1_fixed)] + $column_gap}]
-set c1_x1 [expr {$x + 3.0}]
-set out_x [expr {max($out_x, $c1_x1 + 2.0)}]
+set out_x [expr {max($out_x, $c2_x1 + 2.0)}]
+set mid_riser [expr {max($out_x + 2.0, $array_width / 2.0 + 2.5)}]
 
 # Bus, jog and column levels
 set bus_y [expr {max($c2_ring_top, $c1_ring_top) + 2.0}]
-set jog_y [expr {$bus_y + 1.5}]
+set vss_y [expr {$bus_y + 0.8}]
+set jog_y [expr {$vss_y + 1.5}]
 set cap_y0 [expr {$jog_y + 3.0}]
 
 # ---- C2 switches and columns
@@ -517,8 +538,8 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     route m3 0.5 $xg [dict get $sw gate] $xg $code_y($bit)
     cut via2 $xg $code_y($bit)
     # vss exit up to the vss bus, tied to the ring
-    route m3 0.5 $xl [dict get $sw yb] $xl $bus_y
-    cut via2 $xl $bus_y
+    route m3 0.5 $xl [dict get $sw yb] $xl $vss_y
+    cut via2 $xl $vss_y
     viastack $xl $c2_ring_top 1 3
     # columns
     set cols [expr {int(ceil($units / double($size(column))))}]
@@ -539,9 +560,9 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     set xs [concat $strips $xr]
     route m3 0.5 [tcl::mathfunc::min {*}$xs] $jog_y [tcl::mathfunc::max {*}$xs] $jog_y
 }
-rect m2 0 [expr {$bus_y - 0.25}] [expr {$c2_x1}] [expr {$bus_y + 0.25}]
+rect m2 0 [expr {$vss_y - 0.25}] [expr {$c2_x1}] [expr {$vss_y + 0.25}]
 
-# ---- C1 switches and columns
+# ---- C1 switches
 set c1_well_x0 $c1_x0
 set c1_well_x1 $c1_x1
 set c1_cx [expr {($c1_well_x0 + $c1_well_x1) / 2.0}]
@@ -556,7 +577,6 @@ rect pwell [expr {$c1_well_x0 + 1.0}] [expr {$c1_ring_bottom + 1.0}] [expr {$c1_
 # pfet row in the well ring's n-well
 rect nwell [expr {$c1_well_x0}] [expr {$c1_pring_top + 1.3}] [expr {$c1_well_x1}] [expr {$c1_ring_top}]
 
-set c1_tops {}
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
     lassign [lindex $c1_slots $bit] sx slot
     set units [expr {1 << $bit}]
@@ -577,46 +597,23 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     cut via2 $xl $bus_y
     viastack $xl $c1_pring_top 1 3
     viastack $xl $c1_ring_top 1 3
-    # columns
-    set cols [expr {int(ceil($units / double($size(column))))}]
-    set per [expr {$units / $cols}]
-    set cw [column_width $size(c1_unit)]
-    set strips {}
-    for {set c 0} {$c < $cols} {incr c} {
-        set cx [expr {$sx + $c * ($cw + $column_gap) + 0.2 + [ongrid $size(c1_unit)] / 2.0 + 0.5}]
-        set cy [expr {$cap_y0 + $size(c1_unit) / 2.0 + ($per - 1) / 2.0 * ($size(c1_unit) + 1.6)}]
-        set col [column $size(c1_unit) $per $cx $cy]
-        lappend strips [dict get $col bottom]
-        lappend c1_tops [list [dict get $col top] [dict get $col last]]
-        route m4 0.5 [dict get $col bottom] [dict get $col first] [dict get $col bottom] $jog_y
-        cut via3 [dict get $col bottom] $jog_y
-    }
-    route m3 0.5 $xr [dict get $swn ya] $xr $jog_y
-    set xs [concat $strips $xr]
-    route m3 0.5 [tcl::mathfunc::min {*}$xs] $jog_y [tcl::mathfunc::max {*}$xs] $jog_y
+    # plate side exit, up to the top cell's channel
+    set c1_riser($bit) $xr
+    set c1_riser_from($bit) [dict get $swn ya]
 }
-
-# fixed part: bottom plates straight to the out bus
-set fx [expr {$fixed_x + 0.2 + [ongrid $size(c1_fixed)] / 2.0 + 0.5}]
-set fy [expr {$cap_y0 + $size(c1_fixed) / 2.0 + ($size(c1_fixed_n) - 1) / 2.0 * ($size(c1_fixed) + 1.6)}]
-set fixed [column $size(c1_fixed) $size(c1_fixed_n) $fx $fy]
-lappend c1_tops [list [dict get $fixed top] [dict get $fixed last]]
-route m4 0.5 [dict get $fixed bottom] [dict get $fixed first] [dict get $fixed bottom] $bus_y
-viastack [dict get $fixed bottom] $bus_y 2 4
 
 # out bus and riser
 rect m2 [expr {$c1_x0}] [expr {$bus_y - 0.25}] [expr {$out_x + 0.4}] [expr {$bus_y + 0.25}]
 rect m2 [expr {$outer_x - 1.0}] [expr {$y_out_m - 1.55}] [expr {$out_x + 0.4}] [expr {$y_out_m + 1.55}]
-route m3 0.8 $out_x $y_out_m $out_x $bus_y
 viastack $out_x $y_out_m 2 3
 cut via2 $out_x $bus_y
 # code lines
 for {set i 0} {$i < 2 * $size(bits)} {incr i} {
-    rect m2 0 [expr {$code_y($i) - 0.2}] [expr {$c1_x1}] [expr {$code_y($i) + 0.2}]
+    rect m2 0 [expr {$code_y($i) - 0.2}] [expr {$c2_x1}] [expr {$code_y($i) + 0.2}]
 }
 
 # ----------------------------------------------------------------------------
-# Top plate buses
+# C2 plate bus
 # ----------------------------------------------------------------------------
 proc topbus {tops y x_from} {
     set xs {}
@@ -628,22 +625,20 @@ proc topbus {tops y x_from} {
     lappend xs $x_from
     route m4 0.8 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
 }
-set c1_high [expr {$cap_y0 + max($size(column) * ($size(c1_unit) + 1.6), $size(c1_fixed_n) * ($size(c1_fixed) + 1.6))}]
 set c2_high [expr {$cap_y0 + $size(column) * ($size(c2_unit) + 1.6)}]
-set c1_bus_y [expr {$c1_high + 1.5}]
 set c2_bus_y [expr {$c2_high + 1.5}]
-set half_top [expr {$c1_bus_y + 3.0}]
-set x_riser [expr {$c1_x0 + 1.0}]
-set mid_riser [expr {$c2_x0 + 14.0}]
-topbus $c1_tops $c1_bus_y $x_riser
+set half_top [expr {$c2_bus_y + 3.0}]
 topbus $c2_tops $c2_bus_y $mid_riser
-route m4 0.8 $x_riser $c1_bus_y $x_riser $half_top
 route m4 0.8 $mid_riser $c2_bus_y $mid_riser $half_top
 
-# vss spine, from the tail's vss strap to the top
+# Risers to the top cell's channel: C1 plate exits, out, vss spine.
+for {set bit 0} {$bit < $size(bits)} {incr bit} {
+    route m3 0.5 $c1_riser($bit) $c1_riser_from($bit) $c1_riser($bit) $half_top
+}
+route m3 0.8 $out_x $y_out_m $out_x $half_top
 route m3 1.0 $spine_x $y_vss $spine_x $half_top
 viastack $spine_x $y_vss 2 3
-cut via2 $spine_x $bus_y
+cut via2 $spine_x $vss_y
 save $half
 
 # ----------------------------------------------------------------------------
@@ -659,14 +654,140 @@ kitdevice resistor_row sky130_fd_pr__res_high_po_5p73 [list w $size(res_w) l $si
 # ----------------------------------------------------------------------------
 # Top cell
 # ----------------------------------------------------------------------------
+set target core_q193
 load core_q193 -silent
 box values 0 0 0 0
 put $half 0 0
 put $half 0 0 h
 
+# ----------------------------------------------------------------------------
+# C1 channel
+# ----------------------------------------------------------------------------
+# One m2 track for each bottom-plate net of both halves, out and vss. The
+# halves' risers come up on m3 and the columns' strips down on m4.
+set track_names {out_p out_n vss}
+for {set bit 0} {$bit < $size(bits)} {incr bit} { lappend track_names p$bit n$bit }
+set i 0
+foreach name $track_names {
+    set track_y($name) [expr {$half_top + 1.0 + $i * 0.8}]
+    set track_x($name) {}
+    incr i
+}
+set channel_top [expr {$half_top + 1.0 + $i * 0.8}]
+
+# risers: x, net, half width
+set risers {}
+foreach {side sign} {p -1 n 1} {
+    for {set bit 0} {$bit < $size(bits)} {incr bit} {
+        lappend risers [list [expr {$sign * $c1_riser($bit)}] $side$bit 0.25]
+    }
+    lappend risers [list [expr {$sign * $out_x}] out_$side 0.4]
+}
+lappend risers [list 0 vss 1.5]
+route m3 3.0 0 [expr {$half_top - 1.0}] 0 [expr {$half_top - 0.5}]
+foreach r $risers {
+    lassign $r x name half_width
+    route m3 [expr {2 * $half_width}] $x [expr {$half_top - 0.5}] $x $track_y($name)
+    cut via2 $x $track_y($name)
+    lappend track_x($name) $x
+}
+
+# ----------------------------------------------------------------------------
+# C1 array, both halves interleaved
+# ----------------------------------------------------------------------------
+# Fixed parts p n at each end, common-centroid. Inside them a dummy column
+# at each end, then the unit columns, each bit's p and n side by side and
+# bit 4 common-centroid.
+set order [list Fp Fn D p4 n4 p3 n3 p2 n2 p1 n1 p0 n0 n4 p4 D Fn Fp]
+set array_y0 [expr {$channel_top + 3.0}]
+set x [expr {-$array_width / 2.0}]
+set strips {}
+set tops {}
+foreach name $order {
+    if {[string index $name 0] eq "F"} {
+        set s $size(c1_fixed)
+        set n 1
+        set net out_[string tolower [string index $name 1]]
+        set plate x_[string tolower [string index $name 1]]
+    } elseif {$name eq "D"} {
+        set s $size(c1_unit)
+        set n $size(column)
+        set net vss
+        set plate vss
+    } else {
+        set s $size(c1_unit)
+        set n [expr {min(1 << [string index $name 1], $size(column))}]
+        set net $name
+        set plate x_[string index $name 0]
+    }
+    set cx [expr {$x + 0.2 + [ongrid $s] / 2.0 + 0.73}]
+    set cy [expr {$array_y0 + 0.2 + $s / 2.0 + ($n - 1) / 2.0 * ($s + 1.6)}]
+    set col [column $s $n $cx $cy]
+    lappend strips [list [dict get $col bottom] [dict get $col first] $net]
+    if {$plate eq "vss"} {
+        # dummy: top plates to the bottom strip above the column
+        set y [expr {[dict get $col last] + $s / 2.0 + 0.55}]
+        route m4 0.5 [dict get $col top] [dict get $col last] [dict get $col top] $y
+        route m4 0.5 [dict get $col top] $y [dict get $col bottom] $y
+    } else {
+        lappend tops [list [dict get $col top] [dict get $col last] $plate]
+    }
+    set x [expr {$x + [column_width $s] + $column_gap}]
+}
+set array_top [expr {$array_y0 + $size(column) * ($size(c1_unit) + 1.6)}]
+
+# Strips down to their tracks. A strip whose via would land on a riser of
+# another net moves aside just above the channel.
+set jog_level [expr {$channel_top + 1.2}]
+foreach strip $strips {
+    lassign $strip sx sy net
+    set ty $track_y($net)
+    set chosen ""
+    foreach shift {0 1.0 -1.0 1.6 -1.6 2.2 -2.2} {
+        set nx [expr {$sx + $shift}]
+        set clear 1
+        foreach r $risers {
+            lassign $r rx rname rhalf
+            if {$rname ne $net && abs($rx - $nx) < $rhalf + 0.6 && $track_y($rname) > $ty - 0.6} { set clear 0 }
+        }
+        if {$clear} { set chosen $nx; break }
+    }
+    route m4 0.5 $sx $sy $sx $jog_level
+    route m4 0.5 $sx $jog_level $chosen $jog_level
+    route m4 0.5 $chosen $jog_level $chosen $ty
+    viastack $chosen $ty 2 4
+    lappend track_x($net) $chosen
+}
+foreach name $track_names {
+    set xs $track_x($name)
+    route m2 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $track_y($name) [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y($name)
+}
+
+# Plates: x_p on an m4 bus, x_n on an m5 bus above it.
+set xp_bus [expr {$array_top + 3.0}]
+set via4_y [expr {$array_top + 1.5}]
+set xn_bus [expr {$xp_bus + 3.0}]
+set xs_p {}
+set xs_n {}
+foreach t $tops {
+    lassign $t tx ty plate
+    if {$plate eq "x_p"} {
+        route m4 0.52 $tx $ty $tx $xp_bus
+        lappend xs_p $tx
+    } else {
+        route m4 0.52 $tx $ty $tx $via4_y
+        cut via4 $tx $via4_y
+        route m5 1.6 $tx $via4_y $tx $xn_bus
+        lappend xs_n $tx
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Resistor row
+# ----------------------------------------------------------------------------
 set res_pitch [expr {$size(res_w) + 0.48}]
 set contact_y [expr {($size(res_l) - 0.16) / 2.0 + 1.985}]
-set row_y [expr {$half_top + 6.0 + $contact_y}]
+set row_y [expr {$xn_bus + 8.0 + $contact_y}]
 put resistor_row 0 $row_y
 proc unit_x {i} { return [expr {($i - ($::count - 1) / 2.0) * $::res_pitch}] }
 set pad_top [expr {$row_y + $contact_y - 0.9}]
@@ -675,12 +796,6 @@ set ring_top [expr {$row_y + $contact_y + 0.175 + 0.565}]
 set ring_bottom [expr {$row_y - $contact_y - 0.175 - 0.565}]
 set hop_top [expr {$ring_top + 1.5}]
 set hop_bottom [expr {$ring_bottom - 1.5}]
-
-# dummies to the ring
-foreach i [list 0 [expr {$count - 1}]] {
-    rect m1 [expr {[unit_x $i] - 0.5}] [expr {$row_y - $contact_y}] [expr {[unit_x $i] + 0.5}] $ring_bottom
-    rect m1 [expr {[unit_x $i] - 0.5}] [expr {$row_y + $contact_y}] [expr {[unit_x $i] + 0.5}] $ring_top
-}
 
 # Dummies reach the ring's sides, whose m1 stops short of the corners.
 set ring_side [expr {(($count - 1) * $res_pitch + $size(res_w) + 2 * 0.48 + 0.17) / 2.0}]
@@ -718,15 +833,7 @@ foreach side {p n} {
     hop $side 3 4 bottom
 }
 
-# Ring to the vss spines, on m2 past the n string's m3 hop.
-viastack 0 $ring_bottom 1 2
-route m2 0.5 0 $ring_bottom 0 [expr {$hop_bottom - 1.2}]
-viastack 0 [expr {$hop_bottom - 1.2}] 2 3
-route m3 1.0 0 [expr {$hop_bottom - 1.2}] 0 [expr {$half_top - 1.0}]
-route m3 3.0 0 [expr {$half_top - 1.0}] 0 [expr {$half_top - 0.5}]
-
 # String ends. in at unit 0 bottom, x between units 1 and 2, mid at unit 4 top.
-set x_level [expr {$half_top + 1.5}]
 foreach {side sign layer} {p -1 2 n 1 3} {
     set offset [expr {$side eq "p" ? 1 : 2}]
     # in
@@ -734,23 +841,30 @@ foreach {side sign layer} {p -1 2 n 1 3} {
     viastack $xi $pad_bottom 1 $layer
     route m$layer 0.5 $xi $pad_bottom $xi [expr {$ring_bottom - 0.6}]
     set in_point($side) [list $xi [expr {$ring_bottom - 0.6}] m$layer]
-    # x: down to m4, along to the half's riser
+    # x: down on m4 to its plate bus
     set xx [unit_x [expr {$offset + 2 * ($side eq "p" ? 1 : 2)}]]
     viastack $xx $hop_bottom $layer 4
-    route m4 0.8 $xx $hop_bottom $xx $x_level
-    route m4 0.8 $xx $x_level [expr {$sign * $x_riser}] $x_level
-    route m4 0.8 [expr {$sign * $x_riser}] $x_level [expr {$sign * $x_riser}] $half_top
-    # mid: over the row, along, down the side to the half's riser on m3
+    if {$side eq "p"} {
+        route m4 0.8 $xx $hop_bottom $xx $xp_bus
+        lappend xs_p $xx
+    } else {
+        route m4 1.2 $xx $hop_bottom $xx $xn_bus
+        cut via4 $xx $xn_bus
+        lappend xs_n $xx
+    }
+    # mid: over the row, along, down the side to the half's riser
     set xm [unit_x [expr {$offset + 8}]]
     set mid_level [expr {$hop_top + ($side eq "p" ? 1.5 : 3.0)}]
     viastack $xm $pad_top 1 $layer
     route m$layer 0.5 $xm $pad_top $xm $mid_level
     viastack $xm $mid_level $layer 3
     route m3 0.8 $xm $mid_level [expr {$sign * $mid_riser}] $mid_level
-    route m3 0.8 [expr {$sign * $mid_riser}] $mid_level [expr {$sign * $mid_riser}] [expr {$half_top - 1.0}]
-    viastack [expr {$sign * $mid_riser}] [expr {$half_top - 1.0}] 3 4
-    set mid_point($side) [list [expr {$sign * $mid_riser}] [expr {$half_top - 1.0}]]
+    viastack [expr {$sign * $mid_riser}] $mid_level 3 4
+    route m4 0.8 [expr {$sign * $mid_riser}] $mid_level [expr {$sign * $mid_riser}] [expr {$half_top - 0.5}]
+    set mid_point($side) [list [expr {$sign * $mid_riser}] [expr {$half_top + 2.0}]]
 }
+route m4 0.8 [tcl::mathfunc::min {*}$xs_p] $xp_bus [tcl::mathfunc::max {*}$xs_p] $xp_bus
+route m5 1.6 [tcl::mathfunc::min {*}$xs_n] $xn_bus [tcl::mathfunc::max {*}$xs_n] $xn_bus
 
 # ----------------------------------------------------------------------------
 # Ports
