@@ -82,9 +82,23 @@ xdut clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vdd 0
 * logic input and its wire
 ccmp cmp 0 5f
 
+* ----------------------------------------------------------------------------
+* A second comparator for its input offset
+* ----------------------------------------------------------------------------
+* The inputs sit at the threshold, 12/19 of vdd, and differ by a trial
+* voltage. Each mismatch sample draws this copy afresh, so the spread over
+* samples is the comparator's offset spread.
+.param trial = 0
+vnegative negative 0 {vdd*12/19}
+vpositive positive 0 {vdd*12/19 + trial}
+voffset_clock offset_clock_source 0 pulse(0 {vdd} 5n {edge} {edge} {period/2 - edge} {period})
+roffset_clock offset_clock_source offset_clock 50
+xoffset positive negative offset_clock offset_out vdd 0 comparator
+coffset offset_out 0 5f
+
 .control
 save v(vdd) v(cmp) v(xdut.replica) v(xdut.threshold) v(xdut.strobe)
-+ v(xdut.release_n)
++ v(xdut.release_n) v(offset_out)
 
 * ----------------------------------------------------------------------------
 * One bit trial at a given code
@@ -192,6 +206,29 @@ echo "replica_discharged_mv = $left"
 echo "gap_low_mv = $&low_mv"
 echo "gap_high_mv = $&high_mv"
 echo "decisions_agree = $&agree"
+
+* ----------------------------------------------------------------------------
+* Comparator offset by bisection
+* ----------------------------------------------------------------------------
+* The decision is read just before the third rising edge, after two strobes.
+set lowtrial = -0.05
+set hightrial = 0.05
+repeat 12
+  let middle = ($lowtrial + $hightrial)/2
+  set middle = "$&middle"
+  alterparam trial = $middle
+  reset
+  tran 50p 60n 0 50p
+  meas tran offset_decision find v(offset_out) at=59n
+  meas tran offset_supply find v(vdd) at=1n
+  if offset_decision gt offset_supply/2
+    set hightrial = $middle
+  else
+    set lowtrial = $middle
+  end
+end
+let offset_mv = 1000*($lowtrial + $hightrial)/2
+echo "comparator_offset_mv = $&offset_mv"
 .endc
 
 .end
