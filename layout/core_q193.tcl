@@ -142,14 +142,14 @@ proc ring {kind x y gw gh} {
 # sky130A.tcl. Contact k of nf + 1 sits at (k - nf/2) pitch, and fingers
 # with L under 0.26 um get their gate contacts alternately top and bottom.
 set cellcount 0
-proc mos {type w l nf x y} {
+proc mos {type w l nf x y {odd_metal 100}} {
     global cellcount
     set x [ongrid $x]
     set y [ongrid $y]
     incr cellcount
     set name "${type}_$cellcount"
     kitdevice $name sky130_fd_pr__$type [list w $w l $l nf $nf guard 0 \
-        topc 1 botc 1 full_metal 1 viasrc 100 viadrn 100 viagate 100]
+        topc 1 botc 1 full_metal 1 viasrc $odd_metal viadrn 100 viagate 100]
     load $::target
     box values 0 0 0 0
     put $name $x $y
@@ -293,6 +293,13 @@ set pair_finger [expr {$size(pair_w) / double($size(pair_nf))}]
 set mirror_nf [expr {2 * $size(mirror_n) * $size(mirror_nf)}]
 set mirror_finger [expr {$size(mirror_w) / double($size(mirror_nf))}]
 
+# Signal straps are narrow to keep their capacitance low. Supply straps
+# are 3 um. In the buffer the odd contacts (drains, and the tail) carry m1
+# over the middle quarter of the finger only, as the kit's viasrc allows:
+# full-length m1 beside the source strips added about 0.3 pF to out.
+set signal_strap 0.4
+set odd_metal 14
+
 set tail_pitch [expr {max($size(tail_l), 0.185) + 0.29}]
 set tail_half [expr {$tail_nf / 2.0 * $tail_pitch + 0.145}]
 set pair_pitch [expr {$size(pair_l) + 0.29}]
@@ -302,14 +309,14 @@ set buffer_x [ongrid [expr {4.0 + $buffer_half}]]
 
 # tail
 set tail_y [ongrid [expr {1.5 + $tail_finger / 2.0 + 0.275 + 0.165 + 0.6}]]
-set tail [mos nfet_01v8 $tail_finger $size(tail_l) $tail_nf $buffer_x $tail_y]
+set tail [mos nfet_01v8 $tail_finger $size(tail_l) $tail_nf $buffer_x $tail_y $odd_metal]
 set tail_gw [expr {2 * ($tail_half + 0.6)}]
 set tail_gh [expr {2 * ($tail_finger / 2.0 + 0.275 + 0.165 + 0.3)}]
 ring p $buffer_x $tail_y $tail_gw $tail_gh
-set y_vss [expr {$tail_y - $tail_finger / 4.0}]
-set y_tail_t [expr {$tail_y + $tail_finger / 4.0}]
+set y_vss [expr {$tail_y - $tail_finger / 4.0 - 1.0}]
+set y_tail_t [expr {$tail_y + 0.7}]
 strap $tail [evens $tail] [expr {$y_vss - 1.5}] [expr {$y_vss + 1.5}] 0 ""
-strap $tail [odds $tail] [expr {$y_tail_t - 1.5}] [expr {$y_tail_t + 1.5}]
+strap $tail [odds $tail] [expr {$y_tail_t - $signal_strap}] [expr {$y_tail_t + $signal_strap}]
 gatebar $tail bottom
 gatebar $tail top
 set nbias_y [dict get $tail bottom]
@@ -329,7 +336,7 @@ set pair_gh [expr {2 * ($pair_finger / 2.0 + 0.275 + 0.165 + 0.3)}]
 set well_gw [expr {$pair_gw + 6.0}]
 set well_gh [expr {$pair_gh + 6.0}]
 set pair_y [ongrid [expr {$tail_y + $tail_gh / 2.0 + 2.5 + $well_gh / 2.0 + 1.0}]]
-set pair [mos nfet_01v8_lvt $pair_finger $size(pair_l) $pair_nf $buffer_x $pair_y]
+set pair [mos nfet_01v8_lvt $pair_finger $size(pair_l) $pair_nf $buffer_x $pair_y $odd_metal]
 ring p $buffer_x $pair_y $pair_gw $pair_gh
 ring n $buffer_x $pair_y $well_gw $well_gh
 rect pwell [expr {$buffer_x - $well_gw / 2.0 + 1.0}] [expr {$pair_y - $well_gh / 2.0 + 1.0}] \
@@ -344,15 +351,15 @@ for {set j 0} {$j < $pair_nf / 2} {incr j} {
     if {[lsearch {0 3} [expr {$j % 4}]] >= 0} { lappend drains_a [expr {2 * $j + 1}] } else { lappend drains_b [expr {2 * $j + 1}] }
 }
 set y_tail_p [expr {$pair_y - $pair_finger / 3.0}]
-set y_out_p $pair_y
-set y_mirror_p [expr {$pair_y + $pair_finger / 3.0}]
+set y_out_p [expr {$pair_y - 0.7}]
+set y_mirror_p [expr {$pair_y + 0.7}]
 # The tail strap reaches the pair's p-tap ring, the pair's body.
 strap $pair [evens $pair] [expr {$y_tail_p - 1.5}] [expr {$y_tail_p + 1.5}] \
     [expr {$buffer_x - $pair_gw / 2.0}] [expr {$buffer_x + $pair_gw / 2.0}]
 cut via1 [expr {$buffer_x - $pair_gw / 2.0}] $y_tail_p
 cut via1 [expr {$buffer_x + $pair_gw / 2.0}] $y_tail_p
-strap $pair $drains_b [expr {$y_out_p - 1.5}] [expr {$y_out_p + 1.5}]
-strap $pair $drains_a [expr {$y_mirror_p - 1.5}] [expr {$y_mirror_p + 1.5}]
+strap $pair $drains_b [expr {$y_out_p - $signal_strap}] [expr {$y_out_p + $signal_strap}]
+strap $pair $drains_a [expr {$y_mirror_p - $signal_strap}] [expr {$y_mirror_p + $signal_strap}]
 
 set outer_x [expr {$buffer_x + $buffer_half + 3.0}]
 foreach {side drains net} [list top $drains_a in bottom $drains_b fb] {
@@ -394,7 +401,7 @@ set mirror_half [expr {$mirror_nf / 2.0 * $mirror_pitch + 0.145}]
 set mirror_gw [expr {2 * ($mirror_half + 0.6)}]
 set mirror_gh [expr {2 * ($mirror_finger / 2.0 + 0.32 + 0.165 + 0.3)}]
 set mirror_y [ongrid [expr {$pair_y + $well_gh / 2.0 + 0.585 + 5.0 + 1.2 + $mirror_gh / 2.0}]]
-set mirror [mos pfet_01v8 $mirror_finger $size(mirror_l) $mirror_nf $buffer_x $mirror_y]
+set mirror [mos pfet_01v8 $mirror_finger $size(mirror_l) $mirror_nf $buffer_x $mirror_y $odd_metal]
 ring n $buffer_x $mirror_y $mirror_gw $mirror_gh
 rect nwell [expr {$buffer_x - $mirror_gw / 2.0 - 0.2}] [expr {$mirror_y - $mirror_gh / 2.0 - 0.2}] \
     [expr {$buffer_x + $mirror_gw / 2.0 + 0.2}] [expr {$mirror_y + $mirror_gh / 2.0 + 0.2}]
@@ -403,11 +410,11 @@ set drains_b {}
 for {set j 0} {$j < $mirror_nf / 2} {incr j} {
     if {[lsearch {0 3} [expr {$j % 4}]] >= 0} { lappend drains_a [expr {2 * $j + 1}] } else { lappend drains_b [expr {2 * $j + 1}] }
 }
-set y_mirror_m [expr {$mirror_y - $mirror_finger / 3.0}]
-set y_out_m $mirror_y
+set y_mirror_m [expr {$mirror_y - 0.7}]
+set y_out_m [expr {$mirror_y + 0.7}]
 set y_vdd [expr {$mirror_y + $mirror_finger / 3.0}]
-strap $mirror $drains_a [expr {$y_mirror_m - 1.5}] [expr {$y_mirror_m + 1.5}]
-strap $mirror $drains_b [expr {$y_out_m - 1.5}] [expr {$y_out_m + 1.5}] "" $outer_x
+strap $mirror $drains_a [expr {$y_mirror_m - $signal_strap}] [expr {$y_mirror_m + $signal_strap}]
+strap $mirror $drains_b [expr {$y_out_m - $signal_strap}] [expr {$y_out_m + $signal_strap}] "" $outer_x
 strap $mirror [evens $mirror] [expr {$y_vdd - 1.5}] [expr {$y_vdd + 1.5}] 0 ""
 gatebar $mirror bottom
 gatebar $mirror top
@@ -428,7 +435,8 @@ foreach sx $mirror_slots {
 }
 
 # vdd to the pair's well ring
-set well_x [expr {$buffer_x - $well_gw / 2.0 + 3.0}]
+# inside the 80% of the ring's side that carries m1
+set well_x [expr {$buffer_x - 0.6 * $well_gw / 2.0}]
 route m3 0.8 $well_x [expr {$pair_y + $well_gh / 2.0}] $well_x $y_vdd
 viastack $well_x [expr {$pair_y + $well_gh / 2.0}] 1 3
 viastack $well_x $y_vdd 2 3
@@ -476,20 +484,20 @@ set c1_x0 4.0
 set c1_w_n [expr {$size(finger_c1n)}]
 set c1_w_p [expr {$size(finger_c1p)}]
 set c1_ring_bottom $switch_y0
-set c1_nfet_y [expr {$c1_ring_bottom + 3.5 + $c1_w_n / 2.0 + 0.5}]
+set c1_nfet_y [expr {$c1_ring_bottom + 2.5 + $c1_w_n / 2.0 + 0.5}]
 set c1_pring_top [expr {$c1_nfet_y + $c1_w_n / 2.0 + 1.3}]
-set c1_pfet_y [expr {$c1_pring_top + 2.0 + 0.5 + $c1_w_p / 2.0}]
-set c1_ring_top [expr {$c1_pfet_y + $c1_w_p / 2.0 + 1.3}]
-set x [expr {$c1_x0 + 3.0}]
+set c1_pfet_y [expr {$c1_pring_top + 1.9 + $c1_w_p / 2.0}]
+set c1_ring_top [expr {$c1_pfet_y + $c1_w_p / 2.0 + 1.0}]
+set x [expr {$c1_x0 + 2.0}]
 set c1_slots {}
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
     set units [expr {1 << $bit}]
     set nf [expr {max(1, int(ceil($size(c1_pfet_w) * $units / $size(finger_c1p) - 1e-6)))}]
-    set slot [expr {$nf * 0.99 + 0.3 + 6.0}]
+    set slot [expr {$nf * 0.99 + 0.3 + 5.3}]
     lappend c1_slots [list $x $slot]
     set x [expr {$x + $slot}]
 }
-set c1_x1 [expr {$x + 3.0}]
+set c1_x1 [expr {$x + 2.0}]
 
 # C2: grounded bank on the outer side, nfet_01v8 switches in the substrate
 set c2_x0 [expr {$c1_x1 + 6.0}]
@@ -570,9 +578,9 @@ ring n $c1_cx [expr {($c1_ring_bottom + $c1_ring_top) / 2.0}] \
     [expr {$c1_well_x1 - $c1_well_x0}] [expr {$c1_ring_top - $c1_ring_bottom}]
 rect dnwell [expr {$c1_well_x0 - 0.585}] [expr {$c1_ring_bottom - 0.585}] \
     [expr {$c1_well_x1 + 0.585}] [expr {$c1_ring_top + 0.585}]
-set c1_pring_bottom [expr {$c1_ring_bottom + 3.0}]
+set c1_pring_bottom [expr {$c1_ring_bottom + 2.0}]
 ring p $c1_cx [expr {($c1_pring_bottom + $c1_pring_top) / 2.0}] \
-    [expr {$c1_well_x1 - $c1_well_x0 - 6.0}] [expr {$c1_pring_top - $c1_pring_bottom}]
+    [expr {$c1_well_x1 - $c1_well_x0 - 4.0}] [expr {$c1_pring_top - $c1_pring_bottom}]
 rect pwell [expr {$c1_well_x0 + 1.0}] [expr {$c1_ring_bottom + 1.0}] [expr {$c1_well_x1 - 1.0}] [expr {$c1_pring_top + 1.0}]
 # pfet row in the well ring's n-well
 rect nwell [expr {$c1_well_x0}] [expr {$c1_pring_top + 1.3}] [expr {$c1_well_x1}] [expr {$c1_ring_top}]
@@ -581,9 +589,9 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     lassign [lindex $c1_slots $bit] sx slot
     set units [expr {1 << $bit}]
     set nfp [expr {max(1, int(ceil($size(c1_pfet_w) * $units / $size(finger_c1p) - 1e-6)))}]
-    set xl [expr {$sx + 1.0}]
-    set xc [expr {$xl + 1.3 + $nfp * 0.99 / 2.0 + 0.3}]
-    set xr [expr {$xc + $nfp * 0.99 / 2.0 + 0.145 + 1.3}]
+    set xl [expr {$sx + 0.8}]
+    set xc [expr {$xl + 1.1 + $nfp * 0.99 / 2.0 + 0.3}]
+    set xr [expr {$xc + $nfp * 0.99 / 2.0 + 0.145 + 1.1}]
     set xgn [expr {$xr + 1.0}]
     set xgp [expr {$xr + 2.0}]
     set swn [bitswitch nfet_01v8_lvt [expr {$size(c1_nfet_w) * $units}] $size(c1_nfet_l) $size(finger_c1n) $xc $c1_nfet_y $xl $xr $xgn]
@@ -604,7 +612,7 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
 
 # out bus and riser
 rect m2 [expr {$c1_x0}] [expr {$bus_y - 0.25}] [expr {$out_x + 0.4}] [expr {$bus_y + 0.25}]
-rect m2 [expr {$outer_x - 1.0}] [expr {$y_out_m - 1.55}] [expr {$out_x + 0.4}] [expr {$y_out_m + 1.55}]
+rect m2 [expr {$outer_x - 1.0}] [expr {$y_out_m - $signal_strap - 0.05}] [expr {$out_x + 0.4}] [expr {$y_out_m + $signal_strap + 0.05}]
 viastack $out_x $y_out_m 2 3
 cut via2 $out_x $bus_y
 # code lines
@@ -635,7 +643,7 @@ route m4 0.8 $mid_riser $c2_bus_y $mid_riser $half_top
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
     route m3 0.5 $c1_riser($bit) $c1_riser_from($bit) $c1_riser($bit) $half_top
 }
-route m3 0.8 $out_x $y_out_m $out_x $half_top
+route m3 0.5 $out_x $y_out_m $out_x $half_top
 route m3 1.0 $spine_x $y_vss $spine_x $half_top
 viastack $spine_x $y_vss 2 3
 cut via2 $spine_x $vss_y
@@ -681,7 +689,7 @@ foreach {side sign} {p -1 n 1} {
     for {set bit 0} {$bit < $size(bits)} {incr bit} {
         lappend risers [list [expr {$sign * $c1_riser($bit)}] $side$bit 0.25]
     }
-    lappend risers [list [expr {$sign * $out_x}] out_$side 0.4]
+    lappend risers [list [expr {$sign * $out_x}] out_$side 0.25]
 }
 lappend risers [list 0 vss 1.5]
 route m3 3.0 0 [expr {$half_top - 1.0}] 0 [expr {$half_top - 0.5}]
@@ -736,8 +744,8 @@ foreach name $order {
 }
 set array_top [expr {$array_y0 + $size(column) * ($size(c1_unit) + 1.6)}]
 
-# Strips down to their tracks. A strip whose via would land on a riser of
-# another net moves aside just above the channel.
+# Strips down to their tracks. A strip whose via would land near a riser
+# moves aside just above the channel.
 set jog_level [expr {$channel_top + 1.2}]
 foreach strip $strips {
     lassign $strip sx sy net
@@ -748,7 +756,7 @@ foreach strip $strips {
         set clear 1
         foreach r $risers {
             lassign $r rx rname rhalf
-            if {$rname ne $net && abs($rx - $nx) < $rhalf + 0.6 && $track_y($rname) > $ty - 0.6} { set clear 0 }
+            if {abs($rx - $nx) < $rhalf + 0.6 && $track_y($rname) > $ty - 0.6} { set clear 0 }
         }
         if {$clear} { set chosen $nx; break }
     }
