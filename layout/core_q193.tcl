@@ -22,19 +22,19 @@ foreach old [glob -nocomplain *.mag] { file delete $old }
 # capacitor, so bit k has 2^k units and a switch 2^k times as wide.
 set size(res_w)        2.0     ;# res_high_po unit width
 set size(res_l)        4.925   ;# res_high_po unit length, as extracted
-set size(r1_units)     2       ;# units in R1
-set size(r2_units)     3       ;# units in R2
+set size(r1_units)     1       ;# units in R1
+set size(r2_units)     1       ;# units in R2
 set size(bits)         5       ;# bank bits
 
-set size(c1_unit)      6.348   ;# C1 unit MIM side
-set size(c1_fixed)     24.136  ;# C1 fixed MIM side
-set size(c1_fixed_n)   2       ;# C1 fixed MIM count
-set size(c1_nfet_w)    2.0     ;# C1 nfet_01v8_lvt per unit
+set size(c1_unit)      9.455   ;# C1 unit MIM side
+set size(c1_fixed)     9.455   ;# C1 fixed MIM side
+set size(c1_fixed_n)   21      ;# C1 fixed MIM count
+set size(c1_nfet_w)    4.0     ;# C1 nfet_01v8_lvt per unit
 set size(c1_nfet_l)    0.15
-set size(c1_pfet_w)    4.0     ;# C1 pfet_01v8_lvt per unit
+set size(c1_pfet_w)    8.0     ;# C1 pfet_01v8_lvt per unit
 set size(c1_pfet_l)    0.35
 
-set size(c2_unit)      1.1     ;# C2 unit MIM side
+set size(c2_unit)      2.931   ;# C2 unit MIM side
 set size(c2_nfet_w)    0.42    ;# C2 nfet_01v8 per unit
 set size(c2_nfet_l)    0.15
 
@@ -51,9 +51,9 @@ set size(tail_nf)      36
 set size(tail_n)       2       ;# tail devices in parallel
 
 set size(column)       8       ;# MIM units in one column at most
-set size(finger_c1n)   2.0     ;# widest switch finger, C1 nfet
-set size(finger_c1p)   4.0     ;# widest switch finger, C1 pfet
-set size(finger_c2n)   1.68    ;# widest switch finger, C2 nfet
+set size(finger_c1n)   4.0     ;# widest switch finger, C1 nfet
+set size(finger_c1p)   8.0     ;# widest switch finger, C1 pfet
+set size(finger_c2n)   0.42    ;# widest switch finger, C2 nfet
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -83,6 +83,14 @@ proc cut {kind x y} {
 proc viabox {kind x1 y1 x2 y2} {
     box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
     sky130::${kind}_draw
+}
+
+# via1 with its m1 and m2 grown along y, for contacts 0.475 um apart
+proc tallcut {x y} {
+    box values [ongrid [expr {$x - 0.13}]]um [ongrid [expr {$y - 0.13}]]um [ongrid [expr {$x + 0.13}]]um [ongrid [expr {$y + 0.13}]]um
+    paint via1
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
 # Stack of vias from metal a to metal b (1 to 4).
@@ -220,6 +228,26 @@ proc bitswitch {type wtotal l finger x y xleft xright xgate} {
         cut via1 $xb $yb
         rect m2 [expr {$xa - 0.13}] [expr {$ya - 0.18}] $xright [expr {$ya + 0.18}]
         rect m2 $xleft [expr {$yb - 0.18}] [expr {$xb + 0.13}] [expr {$yb + 0.18}]
+    } elseif {$w < 1.2} {
+        # Fingers too short for two straps: each contact gets a via with
+        # its m1 grown along the finger, and an m2 stub, odd ones up and
+        # even ones down, to bars beyond the gate rows.
+        set ya [expr {[dict get $dev top] + 0.5}]
+        set yb [expr {[dict get $dev bottom] - 0.5}]
+        foreach k [odds $dev] {
+            set cx [lindex [dict get $dev contacts] $k]
+            tallcut $cx $y
+            rect m2 [expr {$cx - 0.13}] [expr {$y - 0.18}] [expr {$cx + 0.13}] $ya
+        }
+        foreach k [evens $dev] {
+            set cx [lindex [dict get $dev contacts] $k]
+            tallcut $cx $y
+            rect m2 [expr {$cx - 0.13}] $yb [expr {$cx + 0.13}] [expr {$y + 0.18}]
+        }
+        set first [lindex [dict get $dev contacts] 1]
+        set last [lindex [dict get $dev contacts] end]
+        rect m2 [expr {$first - 0.13}] [expr {$ya - 0.18}] $xright [expr {$ya + 0.18}]
+        rect m2 $xleft [expr {$yb - 0.18}] [expr {$last + 0.13}] [expr {$yb + 0.18}]
     } else {
         set ya [expr {$top - 0.17}]
         set yb [expr {$bottom + 0.17}]
@@ -468,15 +496,54 @@ proc bitslot {unit units fingerwidth lines} {
     return [expr {max($colwidth, $fingerwidth + $lines)}]
 }
 
-# Width of the shared C1 array in the top cell, which the C2 plate riser
-# must clear: fixed MIMs p n at each end, a dummy column inside each, and
-# the unit columns of both halves between.
-set c1_columns 0
-for {set bit 0} {$bit < $size(bits)} {incr bit} {
-    incr c1_columns [expr {2 * int(ceil((1 << $bit) / double($size(column))))}]
+# Columns of the shared C1 array in the top cell, left to right, each as
+# kind (F fixed, D dummy, U unit), side, bit, units and MIM side. Full
+# fixed columns go p n to the ends in turn, mirrored, and a part column to
+# the middle; a dummy column closes each end of the unit columns; each bit's
+# p and n columns stand side by side, and a bit's second column mirrors its
+# first about the middle.
+set left_fixed {}
+set right_fixed {}
+set middle {}
+set remaining $size(c1_fixed_n)
+set chunk 0
+while {$remaining > 0} {
+    set n [expr {min($remaining, $size(column))}]
+    set p [list F p - $n $size(c1_fixed)]
+    set q [list F n - $n $size(c1_fixed)]
+    if {$n < $size(column)} {
+        lappend middle $p $q
+    } elseif {$chunk % 2 == 0} {
+        lappend left_fixed $p $q
+    } else {
+        set right_fixed [concat [list $q $p] $right_fixed]
+    }
+    incr remaining -$n
+    incr chunk
 }
-set array_width [expr {2 * $size(c1_fixed_n) * ([column_width $size(c1_fixed)] + $column_gap) \
-    + ($c1_columns + 2) * ([column_width $size(c1_unit)] + $column_gap) - $column_gap}]
+set left_units {}
+set right_units {}
+for {set bit [expr {$size(bits) - 1}]} {$bit >= 0} {incr bit -1} {
+    set cols [expr {int(ceil((1 << $bit) / double($size(column))))}]
+    set per [expr {(1 << $bit) / $cols}]
+    for {set c 0} {$c < $cols} {incr c} {
+        set p [list U p $bit $per $size(c1_unit)]
+        set q [list U n $bit $per $size(c1_unit)]
+        if {$c < ($cols + 1) / 2} {
+            lappend left_units $p $q
+        } else {
+            set right_units [concat [list $q $p] $right_units]
+        }
+    }
+}
+set dummy [list D - - $size(column) $size(c1_unit)]
+set c1_order [concat $left_fixed [list $dummy] $left_units $middle $right_units [list $dummy] $right_fixed]
+
+# Its width, which the C2 plate riser must clear
+set array_width [expr {-$column_gap}]
+foreach entry $c1_order {
+    set array_width [expr {$array_width + [column_width [lindex $entry 4]] + $column_gap}]
+}
 
 # C1: floating bank on the inner side, transmission gates in one deep n-well
 # tied to out. Its units are drawn in the top cell.
@@ -652,7 +719,7 @@ save $half
 # ----------------------------------------------------------------------------
 # Resistor row
 # ----------------------------------------------------------------------------
-# Twelve units: a dummy, then p and n alternating, then a dummy. The p string
+# A dummy at each end, and p and n units alternating between. The p string
 # hops on m2 and the n string on m3, both over the row's vss ring.
 set units [expr {$size(r1_units) + $size(r2_units)}]
 set count [expr {2 * $units + 2}]
@@ -703,30 +770,18 @@ foreach r $risers {
 # ----------------------------------------------------------------------------
 # C1 array, both halves interleaved
 # ----------------------------------------------------------------------------
-# Fixed parts p n at each end, common-centroid. Inside them a dummy column
-# at each end, then the unit columns, each bit's p and n side by side and
-# bit 4 common-centroid.
-set order [list Fp Fn D p4 n4 p3 n3 p2 n2 p1 n1 p0 n0 n4 p4 D Fn Fp]
+# Columns in the order of c1_order, standing on one line.
 set array_y0 [expr {$channel_top + 3.0}]
 set x [expr {-$array_width / 2.0}]
 set strips {}
 set tops {}
-foreach name $order {
-    if {[string index $name 0] eq "F"} {
-        set s $size(c1_fixed)
-        set n 1
-        set net out_[string tolower [string index $name 1]]
-        set plate x_[string tolower [string index $name 1]]
-    } elseif {$name eq "D"} {
-        set s $size(c1_unit)
-        set n $size(column)
-        set net vss
-        set plate vss
-    } else {
-        set s $size(c1_unit)
-        set n [expr {min(1 << [string index $name 1], $size(column))}]
-        set net $name
-        set plate x_[string index $name 0]
+set array_top $array_y0
+foreach entry $c1_order {
+    lassign $entry kind side bit n s
+    switch $kind {
+        F { set net out_$side; set plate x_$side }
+        D { set net vss; set plate vss }
+        U { set net $side$bit; set plate x_$side }
     }
     set cx [expr {$x + 0.2 + [ongrid $s] / 2.0 + 0.73}]
     set cy [expr {$array_y0 + 0.2 + $s / 2.0 + ($n - 1) / 2.0 * ($s + 1.6)}]
@@ -740,9 +795,10 @@ foreach name $order {
     } else {
         lappend tops [list [dict get $col top] [dict get $col last] $plate]
     }
+    set array_top [expr {max($array_top, [dict get $col high] + 1.0)}]
     set x [expr {$x + [column_width $s] + $column_gap}]
 }
-set array_top [expr {$array_y0 + $size(column) * ($size(c1_unit) + 1.6)}]
+
 
 # Strips down to their tracks. A strip whose via would land near a riser
 # moves aside just above the channel.
@@ -834,23 +890,40 @@ proc hop {side u v level} {
     }
     route $layer 0.5 $xa $y $xb $y
 }
+# The string enters unit 0 on the side that puts the R1-R2 junction at the
+# bottom, where the plate buses are; mid must then leave at the top.
+set in_side [expr {$size(r1_units) % 2 ? "top" : "bottom"}]
+proc exit_side {u} {
+    set entry [expr {($u % 2 == 0) == ($::in_side eq "top") ? "top" : "bottom"}]
+    return [expr {$entry eq "top" ? "bottom" : "top"}]
+}
+if {[exit_side [expr {$units - 1}]] ne "top"} {
+    error "mid leaves the resistor row at the bottom; this script routes it from the top"
+}
 foreach side {p n} {
-    hop $side 0 1 top
-    hop $side 1 2 bottom
-    hop $side 2 3 top
-    hop $side 3 4 bottom
+    for {set u 0} {$u < $units - 1} {incr u} {
+        hop $side $u [expr {$u + 1}] [exit_side $u]
+    }
 }
 
-# String ends. in at unit 0 bottom, x between units 1 and 2, mid at unit 4 top.
+# String ends: in at unit 0, x at the R1-R2 junction, mid at the last unit.
 foreach {side sign layer} {p -1 2 n 1 3} {
     set offset [expr {$side eq "p" ? 1 : 2}]
     # in
     set xi [unit_x $offset]
-    viastack $xi $pad_bottom 1 $layer
-    route m$layer 0.5 $xi $pad_bottom $xi [expr {$ring_bottom - 0.6}]
-    set in_point($side) [list $xi [expr {$ring_bottom - 0.6}] m$layer]
-    # x: down on m4 to its plate bus
-    set xx [unit_x [expr {$offset + 2 * ($side eq "p" ? 1 : 2)}]]
+    if {$in_side eq "top"} {
+        set pad $pad_top
+        set end [expr {$ring_top + 0.6}]
+    } else {
+        set pad $pad_bottom
+        set end [expr {$ring_bottom - 0.6}]
+    }
+    viastack $xi $pad 1 $layer
+    route m$layer 0.5 $xi $pad $xi $end
+    set in_point($side) [list $xi $end m$layer]
+    # x: down on m4 to its plate bus, from either end of the junction's hop
+    set junction [expr {$size(r1_units) - ($side eq "p" ? 1 : 0)}]
+    set xx [unit_x [expr {$offset + 2 * $junction}]]
     viastack $xx $hop_bottom $layer 4
     if {$side eq "p"} {
         route m4 0.8 $xx $hop_bottom $xx $xp_bus
@@ -861,7 +934,7 @@ foreach {side sign layer} {p -1 2 n 1 3} {
         lappend xs_n $xx
     }
     # mid: over the row, along, down the side to the half's riser
-    set xm [unit_x [expr {$offset + 8}]]
+    set xm [unit_x [expr {$offset + 2 * ($units - 1)}]]
     set mid_level [expr {$hop_top + ($side eq "p" ? 1.5 : 3.0)}]
     viastack $xm $pad_top 1 $layer
     route m$layer 0.5 $xm $pad_top $xm $mid_level
