@@ -70,13 +70,15 @@ rcopy_n copy_n vcm 10k
 .control
 op
 
-* device, what it is
+* input devices and tails
 set devices = ( xs1_p.xbuffer.xm1 xs1_p.xbuffer.xm5 xs1_n.xbuffer.xm1 xs1_n.xbuffer.xm5
 + xs2_p.xbuffer.xm1 xs2_p.xbuffer.xm5 xs2_n.xbuffer.xm1 xs2_n.xbuffer.xm5
-+ xs3_copy_p.xm1 xs3_copy_p.xm5 xs3_copy_p.xm6 xs3_copy_n.xm1 xs3_copy_n.xm5 xs3_copy_n.xm6 )
++ xs3_copy_p.xm1 xs3_copy_p.xm5 xs3_copy_p.xm6 xs3_copy_p.xm9
++ xs3_copy_n.xm1 xs3_copy_n.xm5 xs3_copy_n.xm6 xs3_copy_n.xm9 )
 set models = ( nfet_01v8_lvt nfet_01v8 nfet_01v8_lvt nfet_01v8
 + nfet_01v8_lvt nfet_01v8 nfet_01v8_lvt nfet_01v8
-+ nfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8_lvt nfet_01v8 nfet_01v8 )
++ nfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8
++ nfet_01v8_lvt nfet_01v8 nfet_01v8 nfet_01v8 )
 
 let index = 1
 foreach device $devices
