@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=tail}
-T {pair, 800 um puts the tail 170 mV above Vdsat at fs_cold and slow_cold} 60 180 0 0 0.2 0.2 {}
+T {pair, 800 um puts the tail 160 mV above Vdsat at fs_cold and slow_cold} 60 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=0.3 W=800 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=fb}
