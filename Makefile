@@ -79,7 +79,7 @@ codesweep: all
 # The benches run once at each crossing, outside CI; the rows' figures land
 # in build/crossings/spec/table.md and values.csv.
 CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low_supply,ff_cold_low_supply,ss_hot_high_supply
-CROSSING_BENCHES := section switch replica calibration twotone loop
+CROSSING_BENCHES := section switch replica headroom calibration twotone loop
 JOBS ?= 4
 
 .PHONY: crossings
