@@ -41,14 +41,14 @@ set size(c2_nfet_l)    0.15
 set size(pair_w)       800     ;# nfet_01v8_lvt input pair, each side
 set size(pair_l)       0.3
 set size(pair_nf)      32
-set size(mirror_w)     850     ;# pfet_01v8 mirror, each device
+set size(mirror_w)     750     ;# pfet_01v8 mirror, each device
 set size(mirror_l)     0.2
-set size(mirror_nf)    34
+set size(mirror_nf)    30
 set size(mirror_n)     2       ;# mirror devices in parallel, each side
-set size(tail_w)       1008    ;# nfet_01v8 tail, each device
+set size(tail_w)       840     ;# nfet_01v8 tail, each device
 set size(tail_l)       0.35
-set size(tail_nf)      36
-set size(tail_n)       2       ;# tail devices in parallel
+set size(tail_nf)      30
+set size(tail_n)       3       ;# tail devices in parallel
 
 set size(column)       8       ;# MIM units in one column at most
 set size(finger_c1n)   4.0     ;# widest switch finger, C1 nfet
