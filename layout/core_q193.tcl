@@ -822,6 +822,11 @@ foreach strip $strips {
     viastack $chosen $ty 2 4
     lappend track_x($net) $chosen
 }
+# The resistor row's ring comes down the array's left side to the vss track.
+set ring_vss_x [expr {-$array_width / 2.0 - 1.0}]
+lappend track_x(vss) $ring_vss_x
+viastack $ring_vss_x $track_y(vss) 2 4
+
 foreach name $track_names {
     set xs $track_x($name)
     route m2 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $track_y($name) [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y($name)
@@ -869,6 +874,11 @@ foreach sign {-1 1} {
         rect m1 $dx [expr {$y - 0.3}] [expr {$sign * ($ring_side + 0.1)}] [expr {$y + 0.3}]
     }
 }
+
+# ring to vss
+viastack [expr {-$ring_side}] $row_y 1 4
+route m4 0.5 [expr {-$ring_side}] $row_y $ring_vss_x $row_y
+route m4 0.5 $ring_vss_x $row_y $ring_vss_x $track_y(vss)
 
 # Unit u of a side sits at slot 1 + 2u (p) or 2 + 2u (n).
 proc hop {side u v level} {
