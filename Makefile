@@ -78,7 +78,14 @@ codesweep: all
 # ----------------------------------------------------------------------------
 # The benches run once at each crossing, outside CI; the rows' figures land
 # in build/crossings/spec/table.md and values.csv.
-CROSSINGS := sf_cold,sf_hot,fs_cold,fs_hot,ff_hot_low_supply,ff_cold_low_supply,ss_hot_high_supply
+comma := ,
+space := $(subst ,, )
+CROSSING_LIST := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ff_cold_low_supply \
+    ss_hot_high_supply ss_cold_high_supply_high_passives \
+    ss_minus20_high_supply_high_passives ss_0_high_supply_high_passives \
+    ss_hot_high_supply_typical_passives ff_hot_low_supply_low_passives
+CROSSINGS := $(subst $(space),$(comma),$(strip $(CROSSING_LIST)))
+SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSING_BENCHES := section switch replica headroom calibration twotone loop
 JOBS ?= 4
 
@@ -114,6 +121,20 @@ core: all
 	signoff sim bench/extracted.toml twotone --corner tt --samples 0 --out build/core/twotone \
 	    | grep -E '^(twotone|row)'; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Replica law
+# ----------------------------------------------------------------------------
+# Cutoff at every code and the replica's crossing at every corner and
+# crossing, then the law that centres the calibrated cutoff. Rerun after any
+# change to a section, a buffer, a bank or the drawn cell.
+.PHONY: replicafit
+replicafit: all
+	signoff sim bench/crossings.toml codesweep --corner $(SIGNOFF_CORNERS),$(CROSSINGS) \
+	    -j $(JOBS) --out build/replicafit/sweep | grep -E '^codesweep'
+	signoff sim bench/crossings.toml replica --samples 0 --corner $(SIGNOFF_CORNERS),$(CROSSINGS) \
+	    -j $(JOBS) --out build/replicafit/replica | grep -E '^row replica_range'
+	python3 scripts/replica_fit.py build/replicafit/sweep build/replicafit/replica
 
 # ----------------------------------------------------------------------------
 # Not built yet
