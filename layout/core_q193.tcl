@@ -585,7 +585,6 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
 }
 set c2_x1 $x
 set out_x [expr {max($out_x, $c2_x1 + 2.0)}]
-set mid_riser [expr {max($out_x + 2.0, $array_width / 2.0 + 2.5)}]
 
 # Bus, jog and column levels
 set bus_y [expr {max($c2_ring_top, $c1_ring_top) + 2.0}]
@@ -598,7 +597,10 @@ set c2_ring_x0 [expr {$c2_x0 - 0.5}]
 set c2_ring_x1 [expr {$c2_x1 + 0.5}]
 ring p [expr {($c2_ring_x0 + $c2_ring_x1) / 2.0}] [expr {($c2_ring_bottom + $c2_ring_top) / 2.0}] \
     [expr {$c2_ring_x1 - $c2_ring_x0}] [expr {$c2_ring_top - $c2_ring_bottom}]
-set c2_tops {}
+# The C2 units are drawn in the top cell. Each plate exit climbs to a level
+# of its own, runs out to a line on the cell's outer side, clear of the C1
+# array, and that line climbs to the top cell's C2 channel.
+set c2_lines_x [expr {max($out_x + 1.5, $array_width / 2.0 + 2.5)}]
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
     lassign [lindex $c2_slots $bit] sx slot
     set units [expr {1 << $bit}]
@@ -616,24 +618,14 @@ for {set bit 0} {$bit < $size(bits)} {incr bit} {
     route m3 0.5 $xl [dict get $sw yb] $xl $vss_y
     cut via2 $xl $vss_y
     viastack $xl $c2_ring_top 1 3
-    # columns
-    set cols [expr {int(ceil($units / double($size(column))))}]
-    set per [expr {$units / $cols}]
-    set cw [column_width $size(c2_unit)]
-    set strips {}
-    for {set c 0} {$c < $cols} {incr c} {
-        set cx [expr {$sx + $c * ($cw + $column_gap) + 0.2 + [ongrid $size(c2_unit)] / 2.0 + 0.5}]
-        set cy [expr {$cap_y0 + $size(c2_unit) / 2.0 + ($per - 1) / 2.0 * ($size(c2_unit) + 1.6)}]
-        set col [column $size(c2_unit) $per $cx $cy]
-        lappend strips [dict get $col bottom]
-        lappend c2_tops [list [dict get $col top] [dict get $col last]]
-        route m4 0.5 [dict get $col bottom] [dict get $col first] [dict get $col bottom] $jog_y
-        cut via3 [dict get $col bottom] $jog_y
-    }
-    # plate exit up to the jog, then along it to the column strips
-    route m3 0.5 $xr [dict get $sw ya] $xr $jog_y
-    set xs [concat $strips $xr]
-    route m3 0.5 [tcl::mathfunc::min {*}$xs] $jog_y [tcl::mathfunc::max {*}$xs] $jog_y
+    # plate exit
+    set level [expr {$jog_y + $bit * 0.8}]
+    set c2_line($bit) [expr {$c2_lines_x + $bit * 1.0}]
+    set c2_line_from($bit) $level
+    route m3 0.5 $xr [dict get $sw ya] $xr $level
+    cut via2 $xr $level
+    route m2 0.4 $xr $level $c2_line($bit) $level
+    cut via2 $c2_line($bit) $level
 }
 rect m2 0 [expr {$vss_y - 0.25}] [expr {$c2_x1}] [expr {$vss_y + 0.25}]
 
@@ -687,30 +679,16 @@ for {set i 0} {$i < 2 * $size(bits)} {incr i} {
     rect m2 0 [expr {$code_y($i) - 0.2}] [expr {$c2_x1}] [expr {$code_y($i) + 0.2}]
 }
 
-# ----------------------------------------------------------------------------
-# C2 plate bus
-# ----------------------------------------------------------------------------
-proc topbus {tops y x_from} {
-    set xs {}
-    foreach t $tops {
-        lassign $t tx ty
-        route m4 0.52 $tx $ty $tx $y
-        lappend xs $tx
-    }
-    lappend xs $x_from
-    route m4 0.8 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-}
-set c2_high [expr {$cap_y0 + $size(column) * ($size(c2_unit) + 1.6)}]
-set c2_bus_y [expr {$c2_high + 1.5}]
-set half_top [expr {$c2_bus_y + 3.0}]
-topbus $c2_tops $c2_bus_y $mid_riser
-route m4 0.8 $mid_riser $c2_bus_y $mid_riser $half_top
+set half_top [expr {$jog_y + $size(bits) * 0.8 + 2.0}]
 
 # Risers to the top cell's channel: C1 plate exits, out, vss spine.
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
     route m3 0.5 $c1_riser($bit) $c1_riser_from($bit) $c1_riser($bit) $half_top
 }
 route m3 0.5 $out_x $y_out_m $out_x $half_top
+for {set bit 0} {$bit < $size(bits)} {incr bit} {
+    route m3 0.5 $c2_line($bit) $c2_line_from($bit) $c2_line($bit) $half_top
+}
 route m3 1.0 $spine_x $y_vss $spine_x $half_top
 viastack $spine_x $y_vss 2 3
 cut via2 $spine_x $vss_y
@@ -865,6 +843,10 @@ set ring_top [expr {$row_y + $contact_y + 0.175 + 0.565}]
 set ring_bottom [expr {$row_y - $contact_y - 0.175 - 0.565}]
 set hop_top [expr {$ring_top + 1.5}]
 set hop_bottom [expr {$ring_bottom - 1.5}]
+set midn_bus [expr {$hop_top + 2.0}]
+set midp_bus [expr {$midn_bus + 2.0}]
+set mids_p {}
+set mids_n {}
 
 # Dummies reach the ring's sides, whose m1 stops short of the corners.
 set ring_side [expr {(($count - 1) * $res_pitch + $size(res_w) + 2 * 0.48 + 0.17) / 2.0}]
@@ -943,19 +925,118 @@ foreach {side sign layer} {p -1 2 n 1 3} {
         cut via4 $xx $xn_bus
         lappend xs_n $xx
     }
-    # mid: over the row, along, down the side to the half's riser
+    # mid: up to its plate bus above the row
     set xm [unit_x [expr {$offset + 2 * ($units - 1)}]]
-    set mid_level [expr {$hop_top + ($side eq "p" ? 1.5 : 3.0)}]
     viastack $xm $pad_top 1 $layer
-    route m$layer 0.5 $xm $pad_top $xm $mid_level
-    viastack $xm $mid_level $layer 3
-    route m3 0.8 $xm $mid_level [expr {$sign * $mid_riser}] $mid_level
-    viastack [expr {$sign * $mid_riser}] $mid_level 3 4
-    route m4 0.8 [expr {$sign * $mid_riser}] $mid_level [expr {$sign * $mid_riser}] [expr {$half_top - 0.5}]
-    set mid_point($side) [list [expr {$sign * $mid_riser}] [expr {$half_top + 2.0}]]
+    if {$side eq "p"} {
+        route m2 0.5 $xm $pad_top $xm $midp_bus
+        viastack $xm $midp_bus 2 4
+        lappend mids_p $xm
+    } else {
+        route m3 0.5 $xm $pad_top $xm $midn_bus
+        viastack $xm $midn_bus 3 4
+        cut via4 $xm $midn_bus
+        lappend mids_n $xm
+    }
+    set mid_point($side) [list $xm [expr {$side eq "p" ? $midp_bus : $midn_bus}]]
 }
 route m4 0.8 [tcl::mathfunc::min {*}$xs_p] $xp_bus [tcl::mathfunc::max {*}$xs_p] $xp_bus
 route m5 1.6 [tcl::mathfunc::min {*}$xs_n] $xn_bus [tcl::mathfunc::max {*}$xs_n] $xn_bus
+
+# ----------------------------------------------------------------------------
+# C2 array, both halves interleaved, above the row
+# ----------------------------------------------------------------------------
+# Upside down against C1: plates down to mid_n (m5) and mid_p (m4) between
+# the row and the array, bottom plates up to a channel on top, which the
+# halves' C2 lines reach up the cell's sides.
+set c2_left {}
+set c2_right {}
+for {set bit [expr {$size(bits) - 1}]} {$bit >= 0} {incr bit -1} {
+    set cols [expr {int(ceil((1 << $bit) / double($size(column))))}]
+    set per [expr {(1 << $bit) / $cols}]
+    for {set c 0} {$c < $cols} {incr c} {
+        set p [list U p $bit $per $size(c2_unit)]
+        set q [list U n $bit $per $size(c2_unit)]
+        if {$c < ($cols + 1) / 2} {
+            lappend c2_left $p $q
+        } else {
+            set c2_right [concat [list $q $p] $c2_right]
+        }
+    }
+}
+set dummy [list D - - $size(column) $size(c2_unit)]
+set c2_order [concat [list $dummy] $c2_left $c2_right [list $dummy]]
+set c2_width [expr {-$column_gap}]
+foreach entry $c2_order {
+    set c2_width [expr {$c2_width + [column_width [lindex $entry 4]] + $column_gap}]
+}
+
+set c2_via4 [expr {$midp_bus + 1.6}]
+set c2_y0 [expr {$c2_via4 + 2.5}]
+set x [expr {-$c2_width / 2.0}]
+set c2_strips {}
+set c2_top $c2_y0
+foreach entry $c2_order {
+    lassign $entry kind side bit n s
+    set cx [expr {$x + 0.2 + [ongrid $s] / 2.0 + 0.73}]
+    set cy [expr {$c2_y0 + 0.2 + $s / 2.0 + ($n - 1) / 2.0 * ($s + 1.6)}]
+    set col [column $s $n $cx $cy]
+    set tx [dict get $col top]
+    set bx [dict get $col bottom]
+    if {$kind eq "D"} {
+        # dummy: top plates to the bottom strip above the column
+        set y [expr {[dict get $col last] + $s / 2.0 + 0.55}]
+        route m4 0.5 $tx [dict get $col last] $tx $y
+        route m4 0.5 $tx $y $bx $y
+        lappend c2_strips [list $bx [dict get $col last] vss]
+    } elseif {$side eq "p"} {
+        route m4 0.52 $tx [dict get $col first] $tx $midp_bus
+        lappend mids_p $tx
+        lappend c2_strips [list $bx [dict get $col last] c2p$bit]
+    } else {
+        route m4 0.52 $tx [dict get $col first] $tx $c2_via4
+        cut via4 $tx $c2_via4
+        route m5 1.6 $tx $c2_via4 $tx $midn_bus
+        lappend mids_n $tx
+        lappend c2_strips [list $bx [dict get $col last] c2n$bit]
+    }
+    set c2_top [expr {max($c2_top, [dict get $col high] + 1.0)}]
+    set x [expr {$x + [column_width $s] + $column_gap}]
+}
+route m4 0.8 [tcl::mathfunc::min {*}$mids_p] $midp_bus [tcl::mathfunc::max {*}$mids_p] $midp_bus
+route m5 1.6 [tcl::mathfunc::min {*}$mids_n] $midn_bus [tcl::mathfunc::max {*}$mids_n] $midn_bus
+
+# C2 channel on top
+set c2_tracks {vss}
+for {set bit 0} {$bit < $size(bits)} {incr bit} { lappend c2_tracks c2p$bit c2n$bit }
+set i 0
+foreach name $c2_tracks {
+    set c2_track_y($name) [expr {$c2_top + 2.0 + $i * 0.8}]
+    set c2_track_x($name) {}
+    incr i
+}
+foreach strip $c2_strips {
+    lassign $strip sx sy net
+    route m4 0.5 $sx $sy $sx $c2_track_y($net)
+    viastack $sx $c2_track_y($net) 2 4
+    lappend c2_track_x($net) $sx
+}
+foreach {side sign} {p -1 n 1} {
+    for {set bit 0} {$bit < $size(bits)} {incr bit} {
+        set lx [expr {$sign * $c2_line($bit)}]
+        route m3 0.5 $lx [expr {$half_top - 0.5}] $lx $c2_track_y(c2$side$bit)
+        cut via2 $lx $c2_track_y(c2$side$bit)
+        lappend c2_track_x(c2$side$bit) $lx
+    }
+}
+# the resistor ring's vss line goes on up to this channel's vss track
+route m4 0.5 $ring_vss_x $row_y $ring_vss_x $c2_track_y(vss)
+viastack $ring_vss_x $c2_track_y(vss) 2 4
+lappend c2_track_x(vss) $ring_vss_x
+foreach name $c2_tracks {
+    set xs $c2_track_x($name)
+    route m2 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] $c2_track_y($name) [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $c2_track_y($name)
+}
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -972,7 +1053,7 @@ foreach {side sign} {p -1 n 1} {
     pin out_$side m3 [expr {$sign * $out_x}] [expr {$bus_y - 2.0}]
     pin fb_$side m2 [expr {$sign * ($outer_x - 0.3)}] $gate_y(fb)
     pin pos_$side m2 [expr {$sign * ($outer_x - 0.3)}] $gate_y(in)
-    pin mid_$side m4 [lindex $mid_point($side) 0] [lindex $mid_point($side) 1]
+    pin mid_$side [expr {$side eq "p" ? "m4" : "m5"}] [lindex $mid_point($side) 0] [lindex $mid_point($side) 1]
 }
 pin nbias m2 0 $nbias_y
 for {set bit 0} {$bit < $size(bits)} {incr bit} {
