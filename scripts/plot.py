@@ -23,9 +23,9 @@ import numpy
 
 import measure
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "sf_cold"]
 COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
-           "fast_cold": "tab:green"}
+           "fast_cold": "tab:green", "sf_cold": "tab:purple"}
 
 
 def find(run, bench, name):
@@ -108,7 +108,7 @@ def plot_twotone(run, output, pyplot):
         frequency, level = spectrum_of(path, tones, start)
         figures = measure.twotone(*measure.read_columns(path, 2).T, tones, start)
         label = f"{corner}, IM3 {figures['im3_dbc']:.1f} dBc"
-        shifted = frequency / 1e6 + 0.12 * (offset - 1.5)
+        shifted = frequency / 1e6 + 0.12 * (offset - 2)
         axes.vlines(shifted, -140, level, color=COLOURS[corner], linewidth=1.5)
         axes.plot(shifted, level, color=COLOURS[corner], linestyle="none",
                   marker="o", markersize=3, label=label)
