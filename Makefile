@@ -112,13 +112,14 @@ build/layout/core_q193.gds: layout/core_q193.tcl
 	@test -s $@ || { cat build/layout/draw.log; echo "magic wrote no $@" >&2; exit 1; }
 
 # Sign-off of the cell alone, then the section and two-tone benches at tt
-# with its extraction in the filter (bench/extracted.toml). The benches run
-# whatever the sign-off says, and make exits with the sign-off's status.
+# with its extraction in the filter, since signoff/assefil.toml gives
+# core_q193 its layout. The benches run whatever the sign-off says, and make
+# exits with the sign-off's status.
 core: all
 	@status=0; signoff run signoff/core.toml || status=$$?; \
-	signoff sim bench/extracted.toml section --corner tt --out build/core/section \
+	signoff sim $(CONFIG) section --corner tt --out build/core/section \
 	    | grep -E '^(section|row)'; \
-	signoff sim bench/extracted.toml twotone --corner tt --samples 0 --out build/core/twotone \
+	signoff sim $(CONFIG) twotone --corner tt --samples 0 --out build/core/twotone \
 	    | grep -E '^(twotone|row)'; \
 	exit $$status
 
