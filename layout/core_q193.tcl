@@ -21,7 +21,7 @@ foreach old [glob -nocomplain *.mag] { file delete $old }
 # Sizes follow build/cells/core_q193.spice. Widths of a switch are per unit
 # capacitor, so bit k has 2^k units and a switch 2^k times as wide.
 set size(res_w)        2.0     ;# res_high_po unit width
-set size(res_l)        4.925   ;# res_high_po unit length, as extracted
+set size(res_l)        4.15    ;# res_high_po unit length, as extracted
 set size(r1_units)     1       ;# units in R1
 set size(r2_units)     1       ;# units in R2
 set size(bits)         5       ;# bank bits

@@ -17,18 +17,19 @@ xstrobe clk_buf strobe_en vss vss vdd vdd strobe strobe_n
 + sky130_fd_sc_hd__dfxbp_1
 
 * ----------------------------------------------------------------------------
-* Replica resistor, ten filter units
+* Replica resistor, eleven filter units
 * ----------------------------------------------------------------------------
-xrr0 vdd rr1     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr1 rr1 rr2     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr2 rr2 rr3     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr3 rr3 rr4     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr4 rr4 rr5     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr5 rr5 rr6     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr6 rr6 rr7     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr7 rr7 rr8     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr8 rr8 rr9     vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
-xrr9 rr9 replica vss sky130_fd_pr__res_high_po W=2 L=4.925 mult=1 m=1
+xrr0  vdd  rr1     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr1  rr1  rr2     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr2  rr2  rr3     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr3  rr3  rr4     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr4  rr4  rr5     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr5  rr5  rr6     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr6  rr6  rr7     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr7  rr7  rr8     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr8  rr8  rr9     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr9  rr9  rr10    vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
+xrr10 rr10 replica vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
 
 * ----------------------------------------------------------------------------
 * Replica bank

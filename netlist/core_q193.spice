@@ -5,7 +5,10 @@
 * The filter ties fb to out and pos to mid on each side. Benches open them.
 * C2 at code 0 is the follower's input capacitance alone, and every bank
 * steps 4.5% of its code-0 value, so C1/C2 holds over the code. With C2 set
-* by the follower, single 1 kOhm units for R1 and R2 give the highest Q.
+* by the follower, single units for R1 and R2 give the highest Q.
+* The unit is 4.15 um long (874 Ohm at tt) rather than 1 kOhm, because the
+* drawn cell's wiring slowed the filter by about 14%, which pushed the
+* calibrated code to the bottom of its range at the hot corners.
 
 .subckt core_q193 in_p in_n out_p out_n fb_p fb_n mid_p mid_n pos_p pos_n nbias
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss
@@ -14,10 +17,10 @@
 * Positive half
 * ----------------------------------------------------------------------------
 * R1, 1 unit
-xr1_p in_p x_p vss sky130_fd_pr__res_high_po W=2 L=4.925
+xr1_p in_p x_p vss sky130_fd_pr__res_high_po W=2 L=4.15
 
 * R2, 1 unit
-xr2_p x_p mid_p vss sky130_fd_pr__res_high_po W=2 L=4.925
+xr2_p x_p mid_p vss sky130_fd_pr__res_high_po W=2 L=4.15
 
 * C1 from x to out, C2 from mid to vss
 xc1_p x_p out_p b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vss capbank_s3c1
@@ -30,10 +33,10 @@ xbuffer_p pos_p fb_p out_p nbias vdd vss buffer_s3
 * Negative half
 * ----------------------------------------------------------------------------
 * R1, 1 unit
-xr1_n in_n x_n vss sky130_fd_pr__res_high_po W=2 L=4.925
+xr1_n in_n x_n vss sky130_fd_pr__res_high_po W=2 L=4.15
 
 * R2, 1 unit
-xr2_n x_n mid_n vss sky130_fd_pr__res_high_po W=2 L=4.925
+xr2_n x_n mid_n vss sky130_fd_pr__res_high_po W=2 L=4.15
 
 * C1 from x to out, C2 from mid to vss
 xc1_n x_n out_n b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vss capbank_s3c1
