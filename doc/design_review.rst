@@ -134,7 +134,198 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
      - own row output_common_mode (0.85 to 0.95 V), calibration bench at
        every corner
 
-2. Changes to the plan
+2. Review of the first filter at the crossings
+==============================================
+
+The first whole filter met every binding row at the four locked corners on
+the schematic. Its benches were then run at crossings of the
+specification's ranges, and the buffers' operating points read from the
+loop bench. The table gives each failing case, its fix and what covers it
+now. The figures of the fixes are from the schematic unless marked
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At sf, 1.62 V, -40 C, res and cap low, the L 0.3 pfet_01v8 mirror has
+       a Vth of 1.13 V, so the mirror node sits at 0.45 to 0.50 V and S1's
+       diode-side input device leaves saturation at the 125 mV peak. IM3
+       read -35.4 dBc, the calibrated cutoff 64.2 MHz and the droop
+       2.21 dB. S3's tail had 123 mV between Vds and Vdsat at slow_cold.
+     - breaks im3, cutoff and droop at that crossing
+     - Mirrors at L 0.2 and wider, the S3 pair at 800 um in deep n-well with
+       its body at its source, the S3 tail at 4.5 mA. Least headroom
+       161 mV over the corners and crossings, IM3 -48.3 dBc at sf_cold.
+     - own row headroom (at least 150 mV) at every corner, sf_cold as the
+       fifth sign-off corner, make crossings
+   * - 2
+     - The filter's time constant moved by 0.76 to 1.32 over the corners
+       and the replica's by 0.70 to 1.36, so the calibrated cutoff ran
+       from 70.0 to 79.0 MHz, 3.6% from the row at slow_cold before any
+       extraction. S3's Q fell with the code.
+     - breaks cutoff at the crossings
+     - The replica's law is fitted to the extracted filter's cutoff against
+       code at sixteen corners and crossings (section 4). The residual is
+       the transistors' share of the filter's time constant, which the
+       replica cannot see.
+     - rows cutoff, cutoff_mismatch, cutoff_mismatch_low_code and the
+       own row cutoff_centred, make replicafit, make crossings
+   * - 3
+     - A crossing at the other end of the code range calibrated above
+       82.5 MHz.
+     - breaks cutoff
+     - As case 2. On the first fitted law, ss at 1.98 V, 0 C and high
+       passives gave 81.6 MHz (section 4, case 1); the law was fitted
+       again with that point in the set.
+     - make crossings, rows cutoff and cutoff_centred
+   * - 4
+     - The banks' 2:1 span left the replica crossing at code 1.2 and 30.0
+       at the crossings.
+     - breaks the code range
+     - Banks span 2.4:1 (step 4.5% of C(0)). The replica crosses between
+       codes 3.9 and 19.7 over the sixteen points.
+     - own row replica_range (2 to 29) at every corner, make crossings
+   * - 5
+     - The output common mode was 0.853 V at sf, 1.62 V, -40 C.
+     - breaks the own row output_common_mode
+     - The input devices now stay in saturation there. The common mode is
+       0.858 to 0.927 V over the corners and crossings, 8 mV inside the
+       row at sf_cold.
+     - own row output_common_mode, now also at sf_cold
+   * - 6
+     - The passband gain at 1 MHz was -0.87 to -1.63 dB, from the three
+       followers' gain error in cascade.
+     - none, no row limits it
+     - The calibration bench prints passband_gain_db for the datasheet.
+     - calibration bench
+
+3. Review of the corner-closure change
+=====================================
+
+The change to the plan (buffers for headroom, banks spanning 2.4:1, S3 with
+a real MIM part in C2, the own rows above) was reviewed before design work,
+by short simulations on a lone S3 follower and by hand. The table gives its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a pfet_01v8 L 0.2, 800 um mirror no S3 pair width gives 150 mV
+       to both M1 (146 mV at sf_cold with 280 um) and the tail (139 mV at
+       fs_cold with 280 um). Widening the pair moves about 52 mV to the
+       tail and takes 30 mV from M1.
+     - breaks headroom at sf_cold or fs_cold
+     - A 1500 um mirror in two devices a side and an 800 um pair with its
+       body at its source, which frees the room. M1 has 263 mV at
+       slow_cold and 174 mV (S1) at sf_cold, the tail 161 mV at fs_cold.
+     - own row headroom at every corner, make crossings (fs_cold)
+   * - 2
+     - Adding only the crossing that fails worst leaves the other
+       headroom failure unsimulated.
+     - a failure never simulated
+     - sf_cold is the fifth sign-off corner, and make crossings runs the
+       headroom bench at every other crossing, fs_cold among them.
+     - make crossings
+   * - 3
+     - Keeping the follower's input capacitance below 15% of S3's C2 makes
+       Q = 1.932 unreachable. At a 15% share the highest Q is 1.79 by a
+       10 MHz fit and 0.87 read at -90 degrees.
+     - breaks section_q_s3
+     - The 15% target was dropped. S3's C2 is the follower's input alone at
+       code 0. S3's Q reads 1.22 at code 0 on the extraction, and
+       section_q_s3 stays open with its attempts (signoff/pending).
+     - section bench, own row section_q_s3 (open)
+   * - 4
+     - C1 switches sized for 1% of 1/w0 are 13 times wider and take the
+       loop crossing at code 31 below 0.5 GHz. The off plate adds a third
+       of a unit in series, which shrinks the span.
+     - breaks unity_gain_bandwidth
+     - The switches keep the loop above 1 GHz, and the off plate is counted
+       in each bank's law. The own row switch_rc stays open at 12.3%.
+     - loop bench, rows unity_gain_bandwidth and phase_margin, own row
+       switch_rc (open)
+   * - 5
+     - A step constant in capacitance is 4% relative at the low codes, 2%
+       after rounding, and with a 2.5% comparator offset it leaves little
+       of the 5% of cutoff_centred.
+     - cutoff_centred not supported by the budget
+     - cutoff_centred stays a row of the project's own at every corner. It
+       is open with its best figure.
+     - own row cutoff_centred, rows cutoff_mismatch and
+       cutoff_mismatch_low_code
+
+4. Review of the fitted replica law
+===================================
+
+With the banks on one law, the followers' share of each section made the
+filter's cutoff fall faster with the code than the replica's time constant.
+The replica's law was changed to m' = alpha + beta m of today's crossing
+code m, fitted to the filter's simulated cutoff against code, and the
+change was reviewed before the replica was sized. The review worked on the
+schematic fit to eleven corners (alpha 2.74, beta 0.725) and five points
+between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A point between the fitted corners truncates a full step low. At ss,
+       1.98 V, 0 C and high passives the code is 5 and the cutoff
+       81.6 MHz (+8.8%). sf_hot and ss_hot_high_supply cross at nearly the
+       same code yet differ by 8% in cutoff there, so no linear law reaches
+       5%. The best is about 6.5%.
+     - leaves 0.5% on the cutoff row, breaks cutoff_centred
+     - The five points joined the fit, and the fit now judges each point
+       at its code moved 0.2 step either way. On the extraction the worst
+       is 6.6%. cutoff_centred is open. The cure is a follower in the
+       replica, or less transistor share in the sections.
+     - make replicafit, make crossings (the five points are crossings),
+       own row cutoff_centred (open)
+   * - 2
+     - Corners sit on code edges, so a comparator offset of a few mV moves
+       the code. ff_hot_low_supply was 0.03 mV from code 5.
+     - medium to high
+     - As case 1, the 0.2 step margin covers about 6 mV of offset.
+     - rows cutoff_mismatch (tt) and cutoff_mismatch_low_code (slow_hot),
+       own row comparator_offset
+   * - 3
+     - The sizing stated in the change gave alpha 2.77, not 2.74, which put
+       ff_hot_low_supply a code low with no mismatch.
+     - medium
+     - The replica was sized by simulation to the fitted crossings at tt,
+       slow_cold and slow_hot (9.91, 19.68 and 3.86 against 9.90, 19.68
+       and 3.90).
+     - replica bench, calibration bench at every corner
+   * - 4
+     - The law rests on the sections and the layout as they are, so any
+       later change detunes it quietly.
+     - medium
+     - The fit is product code (scripts/replica_fit.py, make replicafit) and
+       the calibration rows at every corner fail when the law no longer
+       fits.
+     - rows cutoff and cutoff_centred at every corner
+
+5. Changes to the plan
 ======================
 
 The design differs from the plan in four places, each for a reason shown

@@ -54,6 +54,94 @@ The C1 switches of S3 add up to 12% of 1/w0 at the slow corners. This is
 not fixed yet. The whole filter meets its cutoff and droop rows at every
 corner on the schematic, and the section rows stand in the pending list.
 
+1.6 Diode-side input device in triode at low supply and cold
+-------------------------------------------------------------
+
+At sf, 1.62 V and -40 C the L 0.3 pfet_01v8 mirror needs a Vsg of about
+1.17 V, so the S1 and S2 followers' diode-side input device had 83 mV
+between Vds and Vdsat and left saturation at the signal peak. IM3 read
+-35.4 dBc there. The mirror is now L 0.2 and 600 um wide, which takes its
+Vsg to 1.07 V and gives 174 mV. IM3 at sf_cold is -48.3 dBc on the
+schematic.
+
+1.7 S3 tail short of room at fs and slow cold
+---------------------------------------------
+
+With a 280 um pair the S3 tail had 120 mV at fs_cold and 123 mV at
+slow_cold, because a slow nfet raises the pair's Vgs and the input arrives
+20 to 30 mV below 0.9 V after S1 and S2. The pair is now 800 um in deep
+n-well with its body at its source, and the mirror wider. The tail has at
+least 161 mV at every corner and crossing. Tying the body to vss instead
+fails the tail at fs_cold and doubles the input capacitance.
+
+1.8 Short channels do not buy headroom
+--------------------------------------
+
+A pfet_01v8 mirror at L 0.15 has a low Vsg but a gain error of 0.08 to
+0.13, and at L 0.18 it adds 0.014 to the gain error for 45 mV of Vsg. An
+nfet_01v8_lvt pair at L 0.15 or 0.18 has a higher threshold than at 0.3,
+from the reverse short-channel effect, so its tail loses room. Both stay
+at the lengths of note 1.6 and 1.7.
+
+1.9 Wider mirror, lower loop crossing
+-------------------------------------
+
+The mirror's drain and gate-drain capacitance sit on the follower's output.
+At 4.2 mA, a 2000 um mirror crossed 0.1 GHz lower than a 1700 um one.
+When the S3 section's larger C1 bank took the loop to 1.09 GHz at
+slow_hot, the S3 tail went to 4.5 mA with a 1500 um mirror, which gives
+1.36 GHz on the schematic.
+
+1.10 Constant C1/C2 did not give constant Q
+-------------------------------------------
+
+Every bank now follows C(code) = C(0) (1 + 0.045 code). The followers'
+input capacitance is a share of each C2 that does not grow with the code,
+and it raises Q, so on the schematic S3's Q falls from 1.82 at code 0 to
+1.22 at code 31 and S2's from 0.96 to 0.62 at tt. The filter's cutoff then
+falls faster with the code than 1/C (123 to 44 MHz at tt against 2.395:1
+in C), and a replica on the banks' law calibrated to 65.3 to 86.6 MHz
+over the corners. The replica's law is now fitted to the filter's
+simulated cutoff (note 1.13).
+
+1.11 The S3 input pair sets S3's C2
+-----------------------------------
+
+The 800 um pair of note 1.7 has 313 to 378 fF of input capacitance at
+75 MHz. Under the bank law C2 cannot fall below it, which cut S3's best Q
+on the schematic from 1.58 (280 um pair) to 1.38 at code 12. Resistor
+pairs from 1 k/1 k to 1 k/3 k were tried with this buffer, and single
+units gave the highest Q. Not fixed. It needs a follower with less input
+capacitance, or less gain error and Rout.
+
+1.12 S2's Q follows S3's impedance
+----------------------------------
+
+S3's input, near its pole, loads S2's follower. With three-unit resistors
+S2 read 1.23, 0.96 and 0.85 at codes 0, 12 and 31. S2 now has four units
+and C1/C2 of 1.41, tuned with S3 attached.
+
+1.13 The drawn section slowed the filter
+----------------------------------------
+
+The extracted core_q193 carries 0.88 pF on each output (the C1 switches'
+deep n-well, the fixed MIMs' edges to x, the mirror), 0.54 pF on x and
+0.52 pF on each tail. S3's f0 at code 0 fell from 120.9 to 95.0 MHz and
+its Q from 1.81 to 1.22, and the calibrated codes fell to 1 to 15, less
+than two steps from the bottom at the hot corners. The resistor unit is
+now 4.15 um long (874 Ohm) in the sections, the drawn cell and the
+replica, which has eleven units, and the codes run 4 to 20. The replica's
+law was fitted again on the extracted cell (make replicafit).
+
+1.14 Transmission-gate width sets the loop crossing
+---------------------------------------------------
+
+The C1 switches' channel and well capacitance load the follower's output.
+S1 and S2 gates of 3.3 and 6.7 um a unit took the loop to 0.80 GHz at
+slow_hot, and S3's of 8 and 16 um to 0.87 GHz. They are 1 and 2 um, and 4
+and 8 um a unit. The C1 switch resistance stays above the own row's 1% of
+1/w0 (switch_rc), which is open.
+
 2. Benches and logic
 ====================
 
@@ -124,3 +212,40 @@ cmp and clk_dig with no load, so the comparator's output stage and the
 logic clock buffer saw less than the logic's inputs would give them. Each
 pin now carries 5 fF for a flop input and its wire. The tt calibration
 gave the same code and cutoff as before.
+
+2.10 Device probes lost in the drawn cell
+-----------------------------------------
+
+The extracted core_q193 is flat and renumbers its devices, so a probe such
+as @m.xs3.xbuffer_p.xm1 no longer exists once the layout is used. The
+headroom and switch benches read the S3 follower and bank from their
+schematic netlists, included in the deck on the same DC nodes, which the
+capacitance-only extraction leaves unchanged. The switch bench measures a
+unit's capacitance by AC rather than by a device probe.
+
+2.11 Shared build folder
+------------------------
+
+Exploration runs that several engineers started from one working tree
+re-netlisted build/cells from uncommitted cells, which moved each other's
+figures. Exploration now runs in a separate checkout.
+
+3. Layout
+=========
+
+3.1 Interleaved C2 costs Q at code 0
+------------------------------------
+
+Interleaving the two halves' C2 units in one array with dummies lengthens
+each bottom-plate line to about 350 um. S3's extracted Q at code 0 fell
+from 1.28 with mirrored arrays to 1.22. The interleaved array is kept for
+matching.
+
+3.2 Possible double count of MIM edge capacitance
+-------------------------------------------------
+
+Magic extracts about 8.8 fF from a 9.455 um MIM unit's top-plate edge to
+its bottom plate, and the kit's cap_mim_m3_1 model also carries a
+perimeter term. The extraction may count that edge twice, which would make
+the extracted filter slower than the silicon. It was not resolved, and the
+figures keep the extraction as it is.
