@@ -54,8 +54,13 @@ test-scripts:
 	python3 -m pytest -q tests
 
 # Only SIGNOFF PASS is signed off; OPEN means every failure is pending.
+# Every configuration in signoff/ runs, and a failure of any fails make.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
