@@ -82,7 +82,8 @@ codesweep: all
 # Crossings of the specification's ranges
 # ----------------------------------------------------------------------------
 # The benches run once at each crossing, outside CI; the rows' figures land
-# in build/crossings/spec/table.md and values.csv.
+# in build/crossings/spec/table.md and values.csv. A row missed at any
+# crossing makes the target fail, after the table.
 comma := ,
 space := $(subst ,, )
 CROSSING_LIST := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ff_cold_low_supply \
@@ -96,9 +97,9 @@ JOBS ?= 4
 
 .PHONY: crossings
 crossings: all
-	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	    --samples 0 -j $(JOBS) --out build/crossings
-	@cat build/crossings/spec/table.md
+	@status=0; signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
+	cat build/crossings/spec/table.md; exit $$status
 
 # ----------------------------------------------------------------------------
 # Drawn section S3

@@ -109,20 +109,20 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
      - The cutoff and loop rows pass on schematic sections, while the
        specification binds them with the extracted S3 section.
      - binding rows judged on the wrong netlist
-     - Not built yet. When core_q193 is drawn, its extraction replaces S3 in
-       the calibration and loop benches at every corner and mismatch sample,
-       and the run fails where the extraction is missing.
-     - open item core_q193 in the pending list
+     - core_q193 is drawn, and its capacitance-only extraction replaces S3
+       in every bench of signoff/assefil.toml at every corner and
+       mismatch sample. signoff/core.toml judges its DRC and LVS.
+     - signoff/core.toml, every row of signoff/assefil.toml
    * - 13
      - S3's Q ceiling assumed a gain error that a single-stage pair cannot
        give. The simulated S3 buffer has a gain error of 0.045 with its load
        and an Rout of 43 Ohm at tt, so the ceiling 1/sqrt(8 e) with equal
        resistors is about 1.4, below 1.932.
      - breaks cutoff and droop
-     - R2 = 1.5 R1 in S3, which raises the ceiling. Still open. The section
-       bench reads S3's Q as 1.50 to 1.88 over the corners at codes 0 and
-       31, short of 1.932. The whole filter still meets the cutoff and
-       droop rows at every corner on the schematic.
+     - Still open. Unequal resistors, then single units with C2 set by the
+       follower's input, were tried. S3's Q reads 1.11 to 1.25 on the
+       extracted cell. S1 and S2 are tuned so that the cascade meets the
+       cutoff, droop and image rows at every corner with S3 as it is.
      - section bench (own row section_q_s3, listed as open), loop bench,
        droop row
    * - 14
@@ -328,10 +328,16 @@ between them.
 5. Changes to the plan
 ======================
 
-The design differs from the plan in four places, each for a reason shown
-by simulation or by the cases above. The common-mode reference is external
-(case 14). S3 uses unequal resistors (case 13). S1 and S2 run at 5 kOhm
-rather than 1 kOhm, which raises the resistor noise to 31 nV/rtHz at tt,
-inside the noise row and above its stretch goal. The S3 tail is two
-1.7 mA devices, because the kit's nfet_01v8 bins stop at a width of
-1010 um.
+The design differs from the plan in the places below, each for a reason
+shown by simulation or by the cases above.
+
+* The common-mode reference is external (case 14).
+* The banks span 2.4:1 rather than 2:1 (section 2, case 4), and the
+  replica's law is fitted to the filter's cutoff rather than to the banks'
+  capacitance (section 4).
+* The followers use L 0.2 mirrors, and the S3 follower an 800 um pair in
+  deep n-well at 4.5 mA, for headroom and its loop with the drawn cell
+  (section 3, case 1). Power at tt is 21.5 mW.
+* S1 and S2 use four resistor units, S3 one, of 874 Ohm each, and S3's C2
+  at code 0 is the follower's input alone (section 3, case 3).
+* sf_cold is a fifth sign-off corner (section 2, case 1).
