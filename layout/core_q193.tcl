@@ -300,6 +300,41 @@ proc column {s n x y} {
 
 # Width of a column, m3 edge to m3 edge, and the gap to the next.
 proc column_width {s} { return [expr {[ongrid $s] + 1.86}] }
+
+# Drain contacts of finger pairs in ABBA order, as two lists
+proc abba_drains {nf} {
+    set a {}
+    set b {}
+    for {set j 0} {$j < $nf / 2} {incr j} {
+        if {[lsearch {0 3} [expr {$j % 4}]] >= 0} {
+            lappend a [expr {2 * $j + 1}]
+        } else {
+            lappend b [expr {2 * $j + 1}]
+        }
+    }
+    return [list $a $b]
+}
+
+# Switched units of both halves, p and n columns side by side, largest bit
+# outermost, split into a left and a mirrored right list
+proc unit_columns {unit} {
+    set left {}
+    set right {}
+    for {set bit [expr {$::size(bits) - 1}]} {$bit >= 0} {incr bit -1} {
+        set cols [expr {int(ceil((1 << $bit) / double($::size(column))))}]
+        set per [expr {(1 << $bit) / $cols}]
+        for {set c 0} {$c < $cols} {incr c} {
+            set p [list U p $bit $per $unit]
+            set q [list U n $bit $per $unit]
+            if {$c < ($cols + 1) / 2} {
+                lappend left $p $q
+            } else {
+                set right [concat [list $q $p] $right]
+            }
+        }
+    }
+    return [list $left $right]
+}
 set column_gap 1.6
 
 # ----------------------------------------------------------------------------
@@ -373,11 +408,7 @@ rect dnwell [expr {$buffer_x - $well_gw / 2.0 - 0.585}] [expr {$pair_y - $well_g
     [expr {$buffer_x + $well_gw / 2.0 + 0.585}] [expr {$pair_y + $well_gh / 2.0 + 0.585}]
 
 # Finger pairs ABBA: A is M1 (drain mirror, gate in), B is M2 (out, fb).
-set drains_a {}
-set drains_b {}
-for {set j 0} {$j < $pair_nf / 2} {incr j} {
-    if {[lsearch {0 3} [expr {$j % 4}]] >= 0} { lappend drains_a [expr {2 * $j + 1}] } else { lappend drains_b [expr {2 * $j + 1}] }
-}
+lassign [abba_drains $pair_nf] drains_a drains_b
 set y_tail_p [expr {$pair_y - $pair_finger / 3.0}]
 set y_out_p [expr {$pair_y - 0.7}]
 set y_mirror_p [expr {$pair_y + 0.7}]
@@ -433,11 +464,7 @@ set mirror [mos pfet_01v8 $mirror_finger $size(mirror_l) $mirror_nf $buffer_x $m
 ring n $buffer_x $mirror_y $mirror_gw $mirror_gh
 rect nwell [expr {$buffer_x - $mirror_gw / 2.0 - 0.2}] [expr {$mirror_y - $mirror_gh / 2.0 - 0.2}] \
     [expr {$buffer_x + $mirror_gw / 2.0 + 0.2}] [expr {$mirror_y + $mirror_gh / 2.0 + 0.2}]
-set drains_a {}
-set drains_b {}
-for {set j 0} {$j < $mirror_nf / 2} {incr j} {
-    if {[lsearch {0 3} [expr {$j % 4}]] >= 0} { lappend drains_a [expr {2 * $j + 1}] } else { lappend drains_b [expr {2 * $j + 1}] }
-}
+lassign [abba_drains $mirror_nf] drains_a drains_b
 set y_mirror_m [expr {$mirror_y - 0.7}]
 set y_out_m [expr {$mirror_y + 0.7}]
 set y_vdd [expr {$mirror_y + $mirror_finger / 3.0}]
@@ -521,21 +548,7 @@ while {$remaining > 0} {
     incr remaining -$n
     incr chunk
 }
-set left_units {}
-set right_units {}
-for {set bit [expr {$size(bits) - 1}]} {$bit >= 0} {incr bit -1} {
-    set cols [expr {int(ceil((1 << $bit) / double($size(column))))}]
-    set per [expr {(1 << $bit) / $cols}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set p [list U p $bit $per $size(c1_unit)]
-        set q [list U n $bit $per $size(c1_unit)]
-        if {$c < ($cols + 1) / 2} {
-            lappend left_units $p $q
-        } else {
-            set right_units [concat [list $q $p] $right_units]
-        }
-    }
-}
+lassign [unit_columns $size(c1_unit)] left_units right_units
 set dummy [list D - - $size(column) $size(c1_unit)]
 set c1_order [concat $left_fixed [list $dummy] $left_units $middle $right_units [list $dummy] $right_fixed]
 
@@ -949,21 +962,7 @@ route m5 1.6 [tcl::mathfunc::min {*}$xs_n] $xn_bus [tcl::mathfunc::max {*}$xs_n]
 # Upside down against C1: plates down to mid_n (m5) and mid_p (m4) between
 # the row and the array, bottom plates up to a channel on top, which the
 # halves' C2 lines reach up the cell's sides.
-set c2_left {}
-set c2_right {}
-for {set bit [expr {$size(bits) - 1}]} {$bit >= 0} {incr bit -1} {
-    set cols [expr {int(ceil((1 << $bit) / double($size(column))))}]
-    set per [expr {(1 << $bit) / $cols}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set p [list U p $bit $per $size(c2_unit)]
-        set q [list U n $bit $per $size(c2_unit)]
-        if {$c < ($cols + 1) / 2} {
-            lappend c2_left $p $q
-        } else {
-            set c2_right [concat [list $q $p] $c2_right]
-        }
-    }
-}
+lassign [unit_columns $size(c2_unit)] c2_left c2_right
 set dummy [list D - - $size(column) $size(c2_unit)]
 set c2_order [concat [list $dummy] $c2_left $c2_right [list $dummy]]
 set c2_width [expr {-$column_gap}]
