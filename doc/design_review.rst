@@ -41,8 +41,9 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
    * - 2
      - An S3 buffer at 1.8 mA crosses unity near 0.9 GHz at slow_hot.
      - breaks unity_gain_bandwidth
-     - Buffer current split by load, 1.0 mA in S1 and S2 and 3.4 mA in S3.
-       The lowest loop crossing is 1.31 GHz at slow_hot.
+     - Buffer current split by load, 1.0 mA in S1 and S2 and 4.5 mA in S3.
+       The lowest loop crossing is 1.08 GHz at slow_hot with the extracted
+       S3 (CI run).
      - loop bench at every corner
    * - 3
      - Opening the loop at fb alone leaves the positive path through C1 and
