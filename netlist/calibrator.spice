@@ -19,6 +19,8 @@ xstrobe clk_buf strobe_en vss vss vdd vdd strobe strobe_n
 * ----------------------------------------------------------------------------
 * Replica resistor, eleven filter units
 * ----------------------------------------------------------------------------
+* Eleven 874 Ohm units (9.6 kOhm) put the replica's fitted bank near one
+* period at codes 4 to 20, and share the filter's unit and its head share.
 xrr0  vdd  rr1     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
 xrr1  rr1  rr2     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
 xrr2  rr2  rr3     vss sky130_fd_pr__res_high_po W=2 L=4.15 mult=1 m=1
