@@ -144,13 +144,6 @@ replicafit: all
 	python3 scripts/replica_fit.py build/replicafit/sweep build/replicafit/replica
 
 # ----------------------------------------------------------------------------
-# Not built yet
-# ----------------------------------------------------------------------------
-model im3sweep image:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
-
-# ----------------------------------------------------------------------------
 # Calibration logic
 # ----------------------------------------------------------------------------
 # vlnggen names the library after its first .v argument and exits 0 on
@@ -176,3 +169,8 @@ test-sar: build/cosim/cal_sar_cosim.so
 	    || { cat build/sar/sar.log; exit 1; }
 	@grep -E '^(target|done_cycles|code|fail:|sar_)' build/sar/sar.log
 	@grep -qx 'sar_failures = 0' build/sar/sar.log
+
+# ----------------------------------------------------------------------------
+# Model and logic sign-off
+# ----------------------------------------------------------------------------
+include mk/model.mk mk/logic.mk

@@ -1,0 +1,78 @@
+// ============================================================================
+// assefil_replica.sv
+// Real-number model of the replica RC timer
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module assefil_replica #(
+    parameter real SUPPLY_V     = 1.8,
+    parameter real RESISTANCE   = 9.6e3,     // ohm
+    parameter real FIXED_F      = 1.0e-12,   // bank at code 0 with its wiring
+    parameter real UNIT_F       = 45.0e-15,  // one code step
+    parameter real OFFSET_V     = 0.0,       // comparator, at its replica input
+    parameter real RELEASE_NS   = 0.35,      // clock to discharge switch open
+    parameter real STROBE_NS    = 0.35,      // clock to comparator strobe
+    parameter real DECISION_NS  = 0.3        // strobe to cmp
+) (
+    input  logic       clk,
+    input  logic       charge,
+    input  logic       strobe_en,
+    input  logic [4:0] code,
+    output logic       cmp
+);
+
+    // Release and strobe flops
+    // Both sample on the same edge, so the charging window is one period
+    // plus RELEASE_NS less STROBE_NS.
+    logic release_q;
+    logic strobe_q;
+    logic release_d;
+    logic strobe_d;
+
+    initial begin
+        release_q = 1'b0;
+        strobe_q  = 1'b0;
+        release_d = 1'b0;
+        strobe_d  = 1'b0;
+        cmp       = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        release_q <= charge;
+        strobe_q  <= strobe_en;
+    end
+
+    always @(release_q) release_d <= #(RELEASE_NS) release_q;
+    always @(strobe_q)  strobe_d  <= #(STROBE_NS) strobe_q;
+
+    // Replica node
+    // The switch empties the node while release is low, and the node charges
+    // through the resistor towards the supply once it is high.
+    real released_at;
+    real threshold;
+
+    initial begin
+        released_at = 0.0;
+        threshold   = SUPPLY_V * 12.0 / 19.0;
+    end
+
+    always @(posedge release_d) released_at = $realtime;
+
+    function automatic real replica_voltage(input real now, input logic [4:0] at_code);
+        real tau;
+        tau = RESISTANCE * (FIXED_F + UNIT_F * at_code) * 1.0e9;
+        return SUPPLY_V * (1.0 - $exp(-(now - released_at) / tau));
+    endfunction
+
+    // StrongARM with set-reset latch
+    // The latch holds the last decision while the strobe is low.
+    real gap;
+
+    always @(posedge strobe_d) begin
+        if (release_d) gap = replica_voltage($realtime, code) - threshold - OFFSET_V;
+        else           gap = -threshold - OFFSET_V;
+        cmp <= #(DECISION_NS) (gap > 0.0);
+    end
+
+endmodule
