@@ -27,9 +27,9 @@ inverting input.
 At start-up a replica RC, built from the filter's resistor and capacitor
 units, is charged for one period of the 52 MHz clock and compared with
 12/19 of the supply by a StrongARM comparator. The replica's law against
-the code is fitted to the filter's simulated cutoff (section 4). A successive-approximation
-search in SystemVerilog sets the shared 5-bit code bit by bit and raises
-done. The clock to the calibrator and the logic is then gated off.
+the code is fitted to the filter's simulated cutoff (section 4.2). A
+successive-approximation search in SystemVerilog sets the shared 5-bit
+code bit by bit and raises done. The clock to the calibrator and the logic is then gated off.
 
 The block diagram below shows one half of the path and the calibration
 loop.
@@ -194,8 +194,47 @@ is that input alone (313 to 378 fF over the corners).
      - 4.5
      - 26
 
-4. Calibration
-==============
+4. Operation and calibration
+============================
+
+4.1 Sequence
+------------
+
+The filter passes signal whenever it is biased, and calibration only sets
+the code of its banks. After power-up, with ibias, vref and the 52 MHz
+clock present, rst_n is held low and then released. The logic runs one
+trial a bit, from bit 4 down to bit 0, and raises done after the last
+decision. done gates the clock off, and the code then stays fixed until
+the next reset. The edges below count rising edges of clk after the
+release of rst_n.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Edge
+     - Action
+   * - 1 and 2
+     - The reset synchroniser releases the search
+   * - 3
+     - The trial bit 4 is set, code 10000
+   * - n
+     - charge is raised, the replica is still held empty
+   * - n + 1
+     - The release flop opens the discharge switch and the replica
+       charges. strobe_en is raised
+   * - n + 2
+     - The strobe flop fires the comparator one period after the release.
+       strobe_en is lowered
+   * - n + 3
+     - cmp is read. The trial bit is kept where the replica crossed the
+       threshold and cleared where it did not. The next bit is set and
+       charge is lowered. After bit 0, done is raised
+   * - 23
+     - done, with n = 4, 8, 12, 16 and 20 for bits 4 to 0
+
+4.2 Replica law
+---------------
 
 The release flop opens the discharge switch on one rising edge and the
 strobe flop fires the comparator on the next. Both are the same kit cell
