@@ -23,8 +23,8 @@ module assefil_replica #(
 );
 
     // Release and strobe flops
-    // Both sample on the same edge, so the charging window is one period
-    // plus RELEASE_NS less STROBE_NS.
+    // Both are on the same clock and strobe_en follows charge by one edge,
+    // so the charging window is one period plus STROBE_NS less RELEASE_NS.
     logic release_q;
     logic strobe_q;
     logic release_d;
@@ -59,10 +59,15 @@ module assefil_replica #(
 
     always @(posedge release_d) released_at = $realtime;
 
+    // Event times lie on the 1 ps grid, so the charging time is rounded to
+    // it. The difference of two absolute times would otherwise carry a
+    // rounding residue that moves a code at the threshold.
     function automatic real replica_voltage(input real now, input logic [4:0] at_code);
         real tau;
-        tau = RESISTANCE * (FIXED_F + UNIT_F * at_code) * 1.0e9;
-        return SUPPLY_V * (1.0 - $exp(-(now - released_at) / tau));
+        real elapsed;
+        tau     = RESISTANCE * (FIXED_F + UNIT_F * at_code) * 1.0e9;
+        elapsed = real'(longint'((now - released_at) * 1000.0)) / 1000.0;
+        return SUPPLY_V * (1.0 - $exp(-elapsed / tau));
     endfunction
 
     // StrongARM with set-reset latch
