@@ -629,6 +629,74 @@ least 72.5 degrees, replica crossing 3.69 to 19.4 and output common mode
 row, stated at typical and 1.8 V, does not apply. The sections' Q, trim
 range and switch rows are missed there as at the sign-off corners.
 
+8. Calibration logic
+====================
+
+cal_sar is 60 cells of sky130_fd_sc_hd (717 um2 after synthesis). It is
+verified by three command benches of ``signoff run``, which run at no
+analog corner and stand at tt.
+
+``make logic`` (bench/logic_tb.sv) runs seventeen copies of cal_sar in
+Icarus, each with its own replica model (rtl/assefil_replica.sv) whose
+resistance puts the crossing at a chosen code. The cases run from a
+replica that never crosses (code 0) to one that always does (code 31),
+with three exact ties at codes 16, 1 and 31 and two with a comparator
+offset of plus and minus 15 mV. The bench's reference takes the expected
+code from the replica's equation alone. Each case must end at its code,
+raise done within 80 cycles, raise strobe_en only while charge is high and
+at least one edge after it with one strobe a bit, and hold code, done and
+strobe_en for 40 cycles after done while cmp keeps changing.
+
+``make reset`` (bench/reset_tb.sv) powers two copies of cal_sar up with
+rst_n, cmp and clk unknown, one with its clock running and one with its
+clock unknown for 160 ns. Reset is asserted at power-up and again with
+strobe_en high in the middle of a search, then a whole search runs. cmp
+is unknown at power-up and after each reset until its first strobe. Every
+output is checked for X and Z at every clock edge and every nanosecond
+after reset.
+
+``make flow`` (flow/run) runs the stock OpenROAD flow of the kit on
+sky130hd at the 52 MHz clock with CORNERS = slow fast (ss_n40C_1v60 and
+ff_n40C_1v95), a hold and setup margin of 0.1 ns and OR_SEED 1, on a
+70 by 70 um die. The SDC (flow/cal_sar.sdc) gives each port's delay
+against the calibrator's flops and a 5% derate. The script then times the
+routed block in OpenSTA with OpenRCX extraction, one corner to a session,
+at ss_n40C_1v60 and ss_100C_1v60 with maximum RC and at ff_n40C_1v95 with
+minimum RC. The flow's own LVS target fails as installed and is not run,
+and no KLayout DRC is run on the flow's GDS.
+
+The results below are from ``signoff sim signoff/assefil.toml logic reset flow --corner tt``, the same benches that ``signoff run`` calls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - Limit
+     - Result
+   * - Logic bench, failures over 17 cases
+     - 0
+     - 0
+   * - Reset test, unknown outputs over 4029 checks
+     - 0
+     - 0
+   * - Setup slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 4.989 ns (fast)
+   * - Hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.108 ns (fast)
+   * - Routing, antenna and unrouted violations
+     - 0
+     - 0
+
+The worst setup slack is on the bound of 5 ns that the SDC sets on the
+asynchronous assertion of rst_n. The synchronous paths keep at least 13.65 ns at slow_cold (cmp into the code).
+The routed block is below.
+
+.. image:: plots/cal_sar_routed.png
+   :width: 50%
+
 7. Layout
 =========
 

@@ -1,0 +1,155 @@
+Assefil buffer bench for the model
+* ============================================================================
+* buffer.sp
+* Gain error, Rout, input capacitance and transfer of each buffer
+* ============================================================================
+
+.include $ROOT/netlist/sections.spice
+
+* Middle of the range; the figures move little with the code.
+.param code = 16
+
+* ----------------------------------------------------------------------------
+* Supplies, bias, reference and code lines
+* ----------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+vground vss 0 0
+* Each cascade has its own bias, as a shared nbias would couple them.
+ireference_small vdd ibias_small 100u
+xbias_small ibias_small nbias_small vdd vss bias
+ireference_large vdd ibias_large 100u
+xbias_large ibias_large nbias_large vdd vss bias
+* Ideal 0.9 V return, the virtual ground of the differential load
+vreference vcm 0 0.9
+
+vline0  b0  0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vline0n b0n 0 {vdd - vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vline1  b1  0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vline1n b1n 0 {vdd - vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vline2  b2  0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vline2n b2n 0 {vdd - vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vline3  b3  0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vline3n b3n 0 {vdd - vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vline4  b4  0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vline4n b4n 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
+
+* ----------------------------------------------------------------------------
+* Closed cascade for gain, Rout and input capacitance
+* ----------------------------------------------------------------------------
+* Each buffer's input reaches its mid node through a 0 V source, whose
+* current gives the input capacitance, and a current probe on each output
+* gives Rout. The negative half carries no signal.
+vsource_p source_p 0 dc 0 ac 1
+rsource_p source_p coupled_p 50
+ccouple_p coupled_p in_p 1n
+rinput_p  in_p vcm 20k
+xs1_p in_p o1_p o1_p m1_p p1_p nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+vsense1 m1_p p1_p 0
+iprobe1 0 o1_p dc 0 ac 0
+xs2_p o1_p o2_p o2_p m2_p p2_p nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+vsense2 m2_p p2_p 0
+iprobe2 0 o2_p dc 0 ac 0
+vsense3 m3_p p3_p 0
+iprobe3 0 o3_p dc 0 ac 0
+cload_p o3_p 0 1p
+rload_p o3_p vcm 10k
+
+vsource_n source_n 0 0
+rsource_n source_n coupled_n 50
+ccouple_n coupled_n in_n 1n
+rinput_n  in_n vcm 20k
+xs1_n in_n o1_n o1_n m1_n m1_n nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xs2_n o1_n o2_n o2_n m2_n m2_n nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+cload_n o3_n 0 1p
+rload_n o3_n vcm 10k
+
+xs3 o2_p o2_n o3_p o3_n o3_p o3_n m3_p m3_n p3_p m3_n nbias_small
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
+
+* ----------------------------------------------------------------------------
+* Followers for the transfer
+* ----------------------------------------------------------------------------
+* One pair of each buffer, driven in antiphase about that buffer's input in
+* the cascade, so the even-order terms cancel in the pair's difference as
+* they do in the filter. S1's and S2's buffers carry no DC load there, and
+* S3's carries the filter's load.
+vdrive drive 0 dc 0
+vcommon1 common1 0 0.9
+vcommon2 common2 0 0.9
+vcommon3 common3 0 0.9
+edrive1_p drive1_p common1 drive 0 1
+edrive1_n drive1_n common1 drive 0 -1
+edrive2_p drive2_p common2 drive 0 1
+edrive2_n drive2_n common2 drive 0 -1
+edrive3_p drive3_p common3 drive 0 1
+edrive3_n drive3_n common3 drive 0 -1
+
+xfollow1_p drive1_p follow1_p follow1_p nbias_large vdd vss buffer
+xfollow1_n drive1_n follow1_n follow1_n nbias_large vdd vss buffer
+xfollow2_p drive2_p follow2_p follow2_p nbias_large vdd vss buffer
+xfollow2_n drive2_n follow2_n follow2_n nbias_large vdd vss buffer
+
+xfollow3 drive3_p drive3_n follow3_p follow3_n follow3_p follow3_n
++ follow_mid_p follow_mid_n drive3_p drive3_n nbias_large
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
+cfollow3_p follow3_p 0 1p
+rfollow3_p follow3_p vcm 10k
+cfollow3_n follow3_n 0 1p
+rfollow3_n follow3_n vcm 10k
+
+* ----------------------------------------------------------------------------
+* Analyses
+* ----------------------------------------------------------------------------
+.control
+save o1_p o2_p o3_p m1_p m2_p m3_p p1_p p2_p p3_p vsense1#branch vsense2#branch vsense3#branch
++ drive1_p drive1_n drive2_p drive2_n drive3_p drive3_n
++ follow1_p follow1_n follow2_p follow2_n follow3_p follow3_n
+
+* operating point of each buffer's input
+op
+set common1 = "$&v(m1_p)"
+set common2 = "$&v(m2_p)"
+set common3 = "$&v(m3_p)"
+
+* gain at 1 MHz and input capacitance at 75 MHz
+ac dec 20 1e6 1e8
+foreach section 1 2 3
+  let follow = real(v(o{$section}_p) / v(m{$section}_p))
+  let input = 1e15 * imag(i(vsense{$section}) / v(p{$section}_p)) / (2 * pi * frequency)
+  meas ac gain find follow at = 1e6
+  meas ac capacitance find input at = 75e6
+  let gain_error = 1 - gain
+  echo "buffer of s$section"
+  echo "gain_error = $&gain_error"
+  echo "cin_ff = $&capacitance"
+end
+
+* Rout at 1 MHz, one probe at a time
+alter vsource_p ac = 0
+foreach section 1 2 3
+  alter iprobe{$section} ac = 1
+  ac lin 1 1e6 1e6
+  let rout_ohm = mag(v(o{$section}_p))
+  echo "buffer of s$section"
+  echo "rout_ohm = $&rout_ohm"
+  alter iprobe{$section} ac = 0
+end
+
+* transfer of each pair, half of each difference
+alter vcommon1 dc = $common1
+alter vcommon2 dc = $common2
+alter vcommon3 dc = $common3
+dc vdrive -0.2 0.2 0.025
+let input1 = (v(drive1_p) - v(drive1_n)) / 2
+let input2 = (v(drive2_p) - v(drive2_n)) / 2
+let input3 = (v(drive3_p) - v(drive3_n)) / 2
+let output1 = (v(follow1_p) - v(follow1_n)) / 2
+let output2 = (v(follow2_p) - v(follow2_n)) / 2
+let output3 = (v(follow3_p) - v(follow3_n)) / 2
+wrdata buffer_transfer.txt input1 output1 input2 output2 input3 output3
+echo "operating_point_v = $common1"
+echo "operating_point_v = $common2"
+echo "operating_point_v = $common3"
+.endc
+
+.end

@@ -1,0 +1,503 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py
+# Real-number model against the transistors at one corner
+# ============================================================================
+"""The command of the bench 'model', run by signoff once for each corner.
+
+    model.py bench
+
+It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
+SIGNOFF_CORNER, simulates the sections, the buffers and the calibrator in
+their own decks, writes the model's parameters, runs the model's
+calibration and measures its cutoff on its time-domain response, then runs
+the transistor calibration of bench/calibration.sp. It prints the figures
+as 'name = number' and exits 1 when a simulation fails or a figure can't be
+read. Every log and file stays in SIGNOFF_DIR.
+"""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+MODEL_SOURCES = ["rtl/cal_sar.sv", "rtl/assefil_replica.sv", "rtl/assefil_buffer.sv",
+                 "rtl/assefil_section.sv", "rtl/assefil_filter.sv", "rtl/assefil_model.sv",
+                 "bench/model/model_bench.sv"]
+
+ANCHOR_CODES = (0, 8, 16, 31)
+SECTIONS = (1, 2, 3)
+UNITS_R1 = {1: 4, 2: 4, 3: 1}          # resistor units in R1 and R2
+SOURCE_OHM = 50.0                      # S1's R1 holds the source
+REPLICA_UNITS = 11
+CLOCK_NS = 1000.0 / 52.0
+THRESHOLD = 12.0 / 19.0
+REFERENCE_HZ = 1.0e6
+CUBIC_SPAN_V = 0.15                    # per side, the two tones' peak and margin
+BISECTIONS = 14
+SEARCH_HZ = (30.0e6, 200.0e6)
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figures(text):
+    """{name: [values]} of the lines 'name = number'."""
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def take(found, name, count, where):
+    """The values of one name, exactly count of them, all finite."""
+    values = found.get(name, [])
+    if len(values) != count:
+        raise ModelError(f"{where}: {len(values)} values of {name}, expected {count}")
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"{where}: {name} is not finite")
+    return values
+
+
+def read_table(path, columns):
+    """Rows of whitespace-separated numbers, as wrdata and the model write them."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}")
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise ModelError(f"{path}:{number}: expected {columns} columns, found {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number: {line.strip()!r}")
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if len(rows) < 8:
+        raise ModelError(f"{path}: {len(rows)} rows, too few to measure")
+    return numpy.array(rows)
+
+
+# ----------------------------------------------------------------------------
+# Section equations, as in rtl/assefil_section.sv
+# ----------------------------------------------------------------------------
+def section_coefficients(r1, r2, c1, c2, gain, rout):
+    """a1, a2, f0 and Q of a unity-gain Sallen-Key section, C2 with Cin."""
+    a1 = (r1 + r2) * c2 + r1 * c1 * (1 - gain) + rout * c1
+    a2 = r1 * r2 * c1 * c2 + (r1 + r2) * c2 * rout * c1
+    return a1, a2, 1 / (2 * math.pi * math.sqrt(a2)), math.sqrt(a2) / a1
+
+
+def section_response(frequency, r1, r2, c1, c2, gain, rout):
+    s = 2j * math.pi * numpy.asarray(frequency)
+    a1, a2, _, _ = section_coefficients(r1, r2, c1, c2, gain, rout)
+    return (gain + s * rout * c1 + s * s * rout * c1 * r2 * c2) / (1 + a1 * s + a2 * s * s)
+
+
+def capacitances_for(r1, r2, gain, rout, f0, q):
+    """C1 and C2 that give f0 and Q, the root with C2 the larger share."""
+    w0 = 2 * math.pi * f0
+    a1, a2 = 1 / (w0 * q), 1 / w0 ** 2
+    total = r1 + r2
+    loss = r1 * (1 - gain) + rout
+    product = r1 * r2 + total * rout
+    discriminant = max(a1 * a1 - 4 * total * loss * a2 / product, 0.0)
+    c2 = (a1 + math.sqrt(discriminant)) / (2 * total)
+    return a2 / product / c2, c2
+
+
+def fit_section(frequency, response, r1, r2, gain, rout, top_hz, iterations=60):
+    """C1 and C2 (with Cin) whose section response has the measured shape.
+
+    The gain relative to its value at the first point, in dB, is fitted up
+    to top_hz. The start is the pole at -90 degrees with Q from the gain
+    there.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    response = numpy.asarray(response, dtype=complex)
+    if frequency.size != response.size or numpy.any(numpy.diff(frequency) <= 0):
+        raise ModelError("section response: frequencies do not rise")
+    if numpy.any(numpy.abs(response) <= 0):
+        raise ModelError("section response: zero gain")
+    band = frequency <= top_hz
+    if band.sum() < 10:
+        raise ModelError(f"section response: fewer than 10 points below {top_hz:g} Hz")
+    measured = 20 * numpy.log10(numpy.abs(response[band]) / abs(response[0]))
+
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(response)))
+    below = numpy.nonzero(phase <= -90)[0]
+    if below.size == 0:
+        raise ModelError("section response: the phase never reaches -90 degrees")
+    pole = below[0]
+    start = capacitances_for(r1, r2, gain, rout, frequency[pole],
+                             abs(response[pole]) / abs(response[0]))
+
+    def residual(logs):
+        c1, c2 = numpy.exp(logs)
+        shape = section_response(frequency[band], r1, r2, c1, c2, gain, rout)
+        return 20 * numpy.log10(numpy.abs(shape) / abs(shape[0])) - measured
+
+    logs = numpy.log(numpy.array(start))
+    for _ in range(iterations):
+        now = residual(logs)
+        jacobian = numpy.column_stack([(residual(logs + 1e-6 * unit) - now) / 1e-6
+                                       for unit in numpy.eye(2)])
+        step = numpy.linalg.lstsq(jacobian, -now, rcond=None)[0]
+        logs = logs + numpy.clip(step, -0.3, 0.3)
+        if numpy.max(numpy.abs(step)) < 1e-9:
+            break
+    else:
+        raise ModelError("section fit did not settle")
+    return tuple(numpy.exp(logs))
+
+
+def fit_cubic(drive, output, span):
+    """Gain and a3 of output = gain x - a3 x^3 for |x| up to span."""
+    drive = numpy.asarray(drive, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    inside = numpy.abs(drive) <= span * (1 + 1e-9)
+    if inside.sum() < 5 or drive[inside].min() > -0.9 * span or drive[inside].max() < 0.9 * span:
+        raise ModelError(f"the transfer does not reach {span:g} V both ways")
+    columns = numpy.column_stack([drive[inside], -drive[inside] ** 3])
+    gain, cubic = numpy.linalg.lstsq(columns, output[inside], rcond=None)[0]
+    return float(gain), float(cubic)
+
+
+# ----------------------------------------------------------------------------
+# Time-domain measurement
+# ----------------------------------------------------------------------------
+def tone(time, value, frequency, start):
+    """Amplitude of one tone from start to the end, by a least-squares fit of
+    its in-phase and quadrature parts with an offset and a slope."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    inside = time >= start
+    if inside.sum() < 8:
+        raise ModelError(f"the record holds too few points after {start:g} s")
+    span = time[inside][-1] - time[inside][0]
+    if span * frequency < 1:
+        raise ModelError(f"the record after {start:g} s holds no whole period of {frequency:g} Hz")
+    phase = 2 * math.pi * frequency * time[inside]
+    offset = time[inside] - time[inside].mean()
+    columns = numpy.column_stack([numpy.cos(phase), numpy.sin(phase),
+                                  numpy.ones_like(phase), offset])
+    (in_phase, quadrature, _, _), *_ = numpy.linalg.lstsq(columns, value[inside], rcond=None)
+    return math.hypot(in_phase, quadrature)
+
+
+def cutoff(gain_at, low, high, count=BISECTIONS):
+    """Frequency between low and high where gain_at falls 3 dB below its
+    value at 1 MHz, by count bisections on a log axis."""
+    target = gain_at(REFERENCE_HZ) * 10 ** (-3 / 20)
+    if gain_at(low) <= target:
+        raise ModelError(f"the gain is already 3 dB down at {low:g} Hz")
+    if gain_at(high) >= target:
+        raise ModelError(f"the gain is not 3 dB down at {high:g} Hz")
+    for _ in range(count):
+        middle = math.sqrt(low * high)
+        if gain_at(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+class Runner:
+    """Runs tools in the run folder and adds up their CPU time by name."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.seconds = {}
+
+    def run(self, name, command, log):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(self.folder / log, "w") as handle:
+            done = subprocess.run(command, cwd=self.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.seconds[name] = self.seconds.get(name, 0.0) + spent
+        text = (self.folder / log).read_text(errors="replace")
+        if done.returncode != 0:
+            raise ModelError(f"{' '.join(map(str, command[:2]))} exited with {done.returncode}; "
+                             f"see {self.folder / log}")
+        return text
+
+
+SPICE_ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|"
+                         r"simulation\(s\) aborted|Timestep too small|failed!|no such command|"
+                         r"Unable to open input file")
+
+
+def compose(deck, folder, header, netlist):
+    """A deck for this corner: the title, the corner's models and cells, then
+    the deck with every $ROOT include read in."""
+    lines = pathlib.Path(deck).read_text().splitlines()
+    body = inline("\n".join(lines[1:]), set(), False)
+    text = (f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
+    target = folder / pathlib.Path(deck).name
+    target.write_text(text)
+    return target
+
+
+def inline(text, seen, nested):
+    text = text.replace("$ROOT", str(ROOT))
+    out = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and match[1].startswith(str(ROOT)):
+            path = pathlib.Path(match[1])
+            if path in seen:
+                continue
+            seen.add(path)
+            try:
+                out.append(inline(path.read_text(), seen, True))
+            except OSError as error:
+                raise ModelError(f"cannot read {path}: {error.strerror}")
+        elif nested and re.match(r"\s*\.end\s*$", line, re.IGNORECASE):
+            continue
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def simulate(runner, name, deck, header, netlist):
+    path = compose(ROOT / deck, runner.folder, header, netlist)
+    text = runner.run(name, ["ngspice", "-b", path.name], f"{path.stem}.log")
+    errors = [match.group(0) for match in SPICE_ERROR.finditer(text)]
+    if errors:
+        raise ModelError(f"{deck}: ngspice reported '{errors[0].strip()}'; "
+                         f"see {runner.folder / (path.stem + '.log')}")
+    return figures(text)
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block simulations
+# ----------------------------------------------------------------------------
+def section_parameters(folder, found, buffers):
+    unit = take(found, "unit_ohm", 1, "section.log")[0]
+    parameters = {}
+    for section in SECTIONS:
+        r1 = UNITS_R1[section] * unit + (SOURCE_OHM if section == 1 else 0.0)
+        r2 = UNITS_R1[section] * unit
+        parameters[f"S{section}_R1_OHM"] = r1
+        parameters[f"S{section}_R2_OHM"] = r2
+    for code in ANCHOR_CODES:
+        table = read_table(folder / f"section_{code}.txt", 12)
+        frequency = table[:, 0]
+        whole = measure.response(frequency, table[:, 10], table[:, 11])
+        top = 2 * whole["cutoff_mhz"] * 1e6
+        for section in SECTIONS:
+            response = table[:, 3 * section - 2] + 1j * table[:, 3 * section - 1]
+            gain, rout, cin = buffers[section]
+            c1, c2 = fit_section(frequency, response, parameters[f"S{section}_R1_OHM"],
+                                 parameters[f"S{section}_R2_OHM"], gain, rout, top)
+            parameters[f"S{section}_C1_CODE{code}_F"] = c1
+            parameters[f"S{section}_C2_CODE{code}_F"] = c2 - cin
+    return parameters, unit
+
+
+def buffer_parameters(folder, found):
+    errors = take(found, "gain_error", 3, "buffer.log")
+    capacitances = take(found, "cin_ff", 3, "buffer.log")
+    resistances = take(found, "rout_ohm", 3, "buffer.log")
+    table = read_table(folder / "buffer_transfer.txt", 12)
+    parameters, buffers = {}, {}
+    for index, section in enumerate(SECTIONS):
+        gain = 1 - errors[index]
+        _, cubic = fit_cubic(table[:, 4 * index + 1], table[:, 4 * index + 3], CUBIC_SPAN_V)
+        parameters[f"S{section}_GAIN"] = gain
+        parameters[f"S{section}_ROUT_OHM"] = resistances[index]
+        parameters[f"S{section}_CIN_F"] = capacitances[index] * 1e-15
+        parameters[f"S{section}_CUBIC"] = cubic
+        buffers[section] = (gain, resistances[index], capacitances[index] * 1e-15)
+    return parameters, buffers
+
+
+def replica_parameters(found, unit, supply):
+    """The replica's law from its crossing times at codes 0 and 31, and the
+    offset at which the model turns where the transistors do, at the code
+    whose turning window lies nearest the search's window."""
+    crossing = take(found, "crossing_ns", 2, "calibrator.log")
+    release = sum(take(found, "release_ns", 2, "calibrator.log")) / 2
+    strobe = sum(take(found, "strobe_ns", 2, "calibrator.log")) / 2
+    decision = sum(take(found, "decision_ns", 2, "calibrator.log")) / 2
+    codes = take(found, "turning_code", 2, "calibrator.log")
+    windows = take(found, "turning_window_ns", 2, "calibrator.log")
+    offsets = take(found, "offset_mv", 2, "calibrator.log")
+    if take(found, "turning_found", 2, "calibrator.log") != [1.0, 1.0]:
+        raise ModelError("calibrator.log: a turning window lies at the end of its search")
+
+    resistance = REPLICA_UNITS * unit
+    logarithm = math.log(1 / (1 - THRESHOLD))
+    fixed = crossing[0] * 1e-9 / logarithm / resistance
+    step = (crossing[1] - crossing[0]) * 1e-9 / logarithm / resistance / 31
+    if fixed <= 0 or step <= 0:
+        raise ModelError("calibrator.log: the replica's crossing does not grow with the code")
+
+    window = CLOCK_NS + strobe - release
+    nearest = min(range(2), key=lambda index: abs(windows[index] - window))
+    tau = resistance * (fixed + step * codes[nearest]) * 1e9
+    offset = supply * (1 - math.exp(-windows[nearest] / tau)) - THRESHOLD * supply
+    parameters = {"SUPPLY_V": supply, "RESISTANCE": resistance, "FIXED_F": fixed,
+                  "UNIT_F": step, "OFFSET_V": offset, "RELEASE_NS": release,
+                  "STROBE_NS": strobe, "DECISION_NS": decision}
+    notes = {"comparator_offset_mv": offsets[nearest], "turning_code": codes[nearest],
+             "turning_window_ns": windows[nearest]}
+    return parameters, notes
+
+
+def write_parameters(path, parameters, corner):
+    names = list(parameters)
+    width = max(map(len, names))
+    lines = [f"// parameters.svh, written by scripts/model.py from the block simulations at {corner}"]
+    for index, name in enumerate(names):
+        comma = "," if index < len(names) - 1 else ""
+        lines.append(f"    .{name:<{width}} ({parameters[name]:.9e}){comma}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+class Model:
+    def __init__(self, runner):
+        self.runner = runner
+        self.codes = set()
+        self.runs = 0
+
+    def compile(self):
+        command = ["iverilog", "-g2012", "-I", str(self.runner.folder), "-o", "model.vvp",
+                   *(str(ROOT / source) for source in MODEL_SOURCES)]
+        self.runner.run("model", command, "model_compile.log")
+
+    def record(self, *plusargs):
+        self.runs += 1
+        name = f"model_{self.runs}"
+        text = self.runner.run("model", ["vvp", "-n", "model.vvp", *plusargs,
+                                         f"+output={name}.txt"], f"{name}.log")
+        if "FATAL" in text or "VVP ERROR" in text:
+            raise ModelError(f"the model stopped; see {self.runner.folder / (name + '.log')}")
+        found = figures(text)
+        self.codes.add(take(found, "model_code", 1, f"{name}.log")[0])
+        return found, name
+
+    def gain(self, frequency):
+        periods = max(20, math.ceil(1e-6 * frequency))
+        record_ns = 1.1e9 * periods / frequency
+        found, name = self.record("+stimulus=sine", f"+frequency={frequency!r}",
+                                  "+amplitude=0.01", "+settle_ns=200",
+                                  f"+record_ns={record_ns:.6f}")
+        start = take(found, "window_start_s", 1, f"{name}.log")[0]
+        table = read_table(self.runner.folder / f"{name}.txt", 2)
+        return tone(table[:, 0], table[:, 1], frequency, start) / 0.01
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def bench():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the signoff environment is missing or wrong: {error}")
+    runner = Runner(folder)
+
+    # blocks
+    found = simulate(runner, "blocks", "bench/model/buffer.sp", header, netlist)
+    buffer_values, buffers = buffer_parameters(folder, found)
+    found = simulate(runner, "blocks", "bench/model/section.sp", header, netlist)
+    section_values, unit = section_parameters(folder, found, buffers)
+    found = simulate(runner, "blocks", "bench/model/calibrator.sp", header, netlist)
+    replica_values, notes = replica_parameters(found, unit, supply)
+
+    parameters = dict(replica_values)
+    for section in SECTIONS:
+        for name in sorted(section_values) + sorted(buffer_values):
+            if name.startswith(f"S{section}_"):
+                parameters[name] = {**section_values, **buffer_values}[name]
+    write_parameters(folder / "parameters.svh", parameters, corner)
+
+    # model
+    model = Model(runner)
+    model.compile()
+    found, _ = model.record("+stimulus=none")
+    model_cutoff = cutoff(model.gain, *SEARCH_HZ) / 1e6
+    if len(model.codes) != 1:
+        raise ModelError(f"the model's runs chose the codes {sorted(model.codes)}")
+
+    # transistors
+    found = simulate(runner, "transistors", "bench/calibration.sp", header, netlist)
+    transistor_code = take(found, "code", 1, "calibration.log")[0]
+    if take(found, "code_error", 1, "calibration.log")[0] != 0:
+        raise ModelError("calibration.log: the banks did not see the chosen code")
+    table = read_table(folder / "response.txt", 3)
+    try:
+        transistor_cutoff = measure.response(table[:, 0], table[:, 1], table[:, 2])["cutoff_mhz"]
+    except measure.MeasureError as error:
+        raise ModelError(f"response.txt: {error}")
+
+    model_code = model.codes.pop()
+    error = abs(model_cutoff - transistor_cutoff) / transistor_cutoff * 100
+    model_seconds = runner.seconds["model"]
+    transistor_seconds = runner.seconds["transistors"]
+    results = [
+        ("model_code", model_code),
+        ("transistor_code", transistor_code),
+        ("model_cutoff_mhz", model_cutoff),
+        ("transistor_cutoff_mhz", transistor_cutoff),
+        ("cutoff_error_pct", error),
+        ("model_cpu_s", model_seconds),
+        ("transistor_cpu_s", transistor_seconds),
+        ("blocks_cpu_s", runner.seconds["blocks"]),
+        ("speed_ratio", transistor_seconds / model_seconds),
+        ("model_offset_mv", 1000 * replica_values["OFFSET_V"]),
+        ("comparator_offset_mv", notes["comparator_offset_mv"]),
+    ]
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if argv != ["bench"]:
+        print("usage: model.py bench", file=sys.stderr)
+        return 2
+    try:
+        bench()
+    except (ModelError, measure.MeasureError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -42,7 +42,18 @@ The Makefile drives everything from the project's root.
 | `make replicafit` | cutoff at every code and the replica's crossing at every corner and crossing, then the replica law that centres the cutoff |
 | `make test` | builds, runs the script tests and the logic bench, runs `signoff run` on each configuration in signoff/, prints the open items |
 | `make plots` | draws doc/plots from the last `signoff run` and `make codesweep` |
-| `make model`, `make im3sweep`, `make image` | not built yet; they exit 1 |
+| `make logic` | the self-checking bench of cal_sar around the replica model in Icarus; prints `failures` |
+| `make reset` | the Icarus reset test of cal_sar, power-up with unknown inputs and a reset in mid-search; prints `unknown_outputs` |
+| `make flow` | the kit's stock OpenROAD flow of cal_sar on sky130hd at 52 MHz, then OpenSTA at the slow and fast corners; prints slack and violations |
+| `make flowplot` | draws doc/plots/cal_sar_routed.png after `make flow` |
+| `make model CORNER=tt` | the real-number model, fitted to block simulations at the corner, against the transistor calibration at that corner; prints both codes and cutoffs and their error |
+| `make im3sweep`, `make image` | not built yet; they exit 1 |
+
+The model (rtl/assefil_*.sv and bench/model/) runs in Icarus Verilog,
+which takes real numbers through module ports and has the four-state
+logic that the reset test needs, so one simulator serves every
+SystemVerilog bench. Verilator builds only the d_cosim library of the
+logic.
 
 CORNER takes tt, ss (slow_cold), ff (fast_cold), slow_cold, slow_hot or
 fast_cold, and TEMP any value from -40 to 85 C. Another value stops with
@@ -51,9 +62,11 @@ the accepted ones.
 ## 2 Tools
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
-d_cosim, xschem, Verilator, Magic, netgen, KLayout, the SKY130 kit under
-PDK_ROOT (sky130A), GNU make, g++, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command. `make plots` also needs
+d_cosim, xschem, Verilator, Icarus Verilog 13, Yosys, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by default), Magic,
+netgen, KLayout, the SKY130 kit under PDK_ROOT (sky130A), GNU make, g++,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
+command. `make plots` also needs
 matplotlib. `.ci/run` installs g++ from Debian's packages where it is
 missing and NumPy and pytest from PyPI, and stops with a message where
 another tool is missing.
