@@ -5,6 +5,7 @@
 # ============================================================================
 """arguments.py cal CORNER TEMP   prints the signoff sim options for make cal
 arguments.py typ TONES           prints the signoff sim options for make typ
+arguments.py model CORNER        prints the signoff sim options for make model
 An empty value takes the default. A bad value exits 2 with the accepted ones.
 """
 
@@ -19,6 +20,9 @@ CORNERS = {
     "fast_cold": "fast_cold",
 }
 TEMPERATURE_RANGE = (-40.0, 85.0)
+
+# The model's bench runs at the sign-off corners, sf_cold among them.
+MODEL_CORNERS = dict(CORNERS, sf_cold="sf_cold")
 
 
 def fail(message):
@@ -63,13 +67,23 @@ def typical(tones):
     return ["--corner tt", f"--at tone_low={low:g}", f"--at tone_high={high:g}"]
 
 
+def model(corner):
+    corner = corner or "tt"
+    if corner not in MODEL_CORNERS:
+        fail(f"unknown CORNER '{corner}'; use one of {', '.join(MODEL_CORNERS)}")
+    return [f"--corner {MODEL_CORNERS[corner]}"]
+
+
 def main(argv):
     if len(argv) == 3 and argv[0] == "cal":
         options = calibration(argv[1], argv[2])
     elif len(argv) == 2 and argv[0] == "typ":
         options = typical(argv[1])
+    elif len(argv) == 2 and argv[0] == "model":
+        options = model(argv[1])
     else:
-        fail("usage: arguments.py cal CORNER TEMP | arguments.py typ TONES")
+        fail("usage: arguments.py cal CORNER TEMP | arguments.py typ TONES | "
+             "arguments.py model CORNER")
     print(" ".join(options))
 
 

@@ -1,0 +1,197 @@
+# ============================================================================
+# test_model.py
+# Known answers for the model's extraction and measurement
+# ============================================================================
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "model.py"
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model  # noqa: E402
+
+
+# ----------------------------------------------------------------------------
+# Tone amplitude and cutoff
+# ----------------------------------------------------------------------------
+def test_tone_reads_amplitude_on_a_drifting_offset():
+    table = model.read_table(CASES / "model_record.txt", 2)
+    amplitude = model.tone(table[:, 0], table[:, 1], 30e6, 200e-9)
+    assert amplitude == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_sees_nothing_at_another_frequency():
+    table = model.read_table(CASES / "model_record.txt", 2)
+    assert model.tone(table[:, 0], table[:, 1], 45e6, 200e-9) < 0.01
+
+
+def test_tone_refuses_a_short_window():
+    table = model.read_table(CASES / "model_record.txt", 2)
+    with pytest.raises(model.ModelError, match="whole period"):
+        model.tone(table[:, 0], table[:, 1], 1e6, 200e-9)
+
+
+def butterworth(cutoff_hz, order=6, gain=0.9):
+    return lambda frequency: gain / math.sqrt(1 + (frequency / cutoff_hz) ** (2 * order))
+
+
+@pytest.mark.parametrize("cutoff_hz", [60e6, 75e6, 90e6])
+def test_cutoff_of_butterworth(cutoff_hz):
+    # 3.000 dB down, a little below the half-power point
+    expected = cutoff_hz * (10 ** 0.3 - 1) ** (1 / 12)
+    found = model.cutoff(butterworth(cutoff_hz), 30e6, 200e6)
+    assert found == pytest.approx(expected, rel=2e-4)
+
+
+def test_cutoff_refuses_a_bracket_without_the_crossing():
+    with pytest.raises(model.ModelError, match="not 3 dB down"):
+        model.cutoff(butterworth(300e6), 30e6, 200e6)
+    with pytest.raises(model.ModelError, match="already 3 dB down"):
+        model.cutoff(butterworth(20e6), 30e6, 200e6)
+
+
+# ----------------------------------------------------------------------------
+# Section fit and buffer transfer
+# ----------------------------------------------------------------------------
+def test_section_equations_give_unity_gain_sallen_key():
+    # K = 1 and Rout = 0: w0 = 1/sqrt(R1 R2 C1 C2), Q = sqrt(R1 R2 C1 C2)/((R1 + R2) C2)
+    _, _, f0, q = model.section_coefficients(1e3, 1e3, 4e-12, 1e-12, 1.0, 0.0)
+    assert f0 == pytest.approx(1 / (2 * math.pi * 2e-12 * 1e3))
+    assert q == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("column", [1, 2, 3])
+def test_section_fit_finds_the_capacitances(column):
+    table = model.read_table(CASES / "model_section.txt", 12)
+    response = table[:, 3 * column - 2] + 1j * table[:, 3 * column - 1]
+    c1, c2 = model.fit_section(table[:, 0], response, 874.0, 874.0, 0.96, 26.0, 300e6)
+    assert c1 == pytest.approx(7e-12, rel=1e-3)
+    assert c2 == pytest.approx(0.7e-12, rel=1e-3)
+
+
+def test_section_fit_refuses_a_response_without_its_pole():
+    frequency = numpy.logspace(6, 7, 50)
+    with pytest.raises(model.ModelError, match="-90"):
+        model.fit_section(frequency, numpy.ones(50) * 0.96, 874.0, 874.0, 0.96, 26.0, 5e6)
+
+
+def test_cubic_fit_keeps_the_sign():
+    drive = numpy.linspace(-0.2, 0.2, 17)
+    gain, cubic = model.fit_cubic(drive, 0.96 * drive - 0.02 * drive ** 3, 0.15)
+    assert gain == pytest.approx(0.96, rel=1e-9)
+    assert cubic == pytest.approx(0.02, rel=1e-6)
+    _, cubic = model.fit_cubic(drive, 0.96 * drive + 0.04 * drive ** 3, 0.15)
+    assert cubic == pytest.approx(-0.04, rel=1e-6)
+
+
+def test_cubic_fit_refuses_a_narrow_sweep():
+    drive = numpy.linspace(-0.05, 0.05, 11)
+    with pytest.raises(model.ModelError, match="both ways"):
+        model.fit_cubic(drive, drive, 0.15)
+
+
+# ----------------------------------------------------------------------------
+# Replica law and offset
+# ----------------------------------------------------------------------------
+def calibrator_figures(codes, windows):
+    return {"crossing_ns": [9.5, 40.5], "release_ns": [0.36, 0.36],
+            "strobe_ns": [0.30, 0.30], "decision_ns": [0.4, 0.5],
+            "turning_code": codes, "turning_window_ns": windows,
+            "offset_mv": [-0.5, -0.2], "turning_found": [1.0, 1.0]}
+
+
+# One nanosecond a code, so the straight law crosses at 18.5 ns at code 9 and
+# at 19.5 ns at code 10, and the transistors turn earlier at both.
+@pytest.mark.parametrize("codes, windows", [([9.0, 10.0], [18.45, 19.25]),
+                                            ([10.0, 9.0], [19.25, 18.45])])
+def test_replica_turns_where_the_transistors_do(codes, windows):
+    parameters, notes = model.replica_parameters(calibrator_figures(codes, windows), 874.0, 1.8)
+    logarithm = math.log(19 / 7)
+    resistance = 11 * 874.0
+    assert parameters["RESISTANCE"] == pytest.approx(resistance)
+    assert parameters["FIXED_F"] == pytest.approx(9.5e-9 / logarithm / resistance)
+    assert parameters["UNIT_F"] == pytest.approx(1e-9 / logarithm / resistance)
+    assert parameters["DECISION_NS"] == pytest.approx(0.45)
+    # the search's window, 19.23 + 0.30 - 0.36 ns, lies nearest code 10's turning
+    assert notes["turning_code"] == 10
+    tau = resistance * (parameters["FIXED_F"] + 10 * parameters["UNIT_F"]) * 1e9
+    at_turning = 1.8 * (1 - math.exp(-19.25 / tau))
+    assert at_turning - 1.8 * 12 / 19 == pytest.approx(parameters["OFFSET_V"], abs=1e-12)
+    assert parameters["OFFSET_V"] < 0
+
+
+def test_replica_refuses_a_turning_at_the_end_of_its_search():
+    found = calibrator_figures([9.0, 10.0], [18.45, 19.25])
+    found["turning_found"] = [1.0, 0.0]
+    with pytest.raises(model.ModelError, match="end of its search"):
+        model.replica_parameters(found, 874.0, 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Reading and decks
+# ----------------------------------------------------------------------------
+def test_garbled_record_fails():
+    with pytest.raises(model.ModelError, match="expected 2 columns"):
+        model.read_table(CASES / "model_record_garbled.txt", 2)
+
+
+def test_missing_record_fails():
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.read_table(CASES / "no_such_record.txt", 2)
+
+
+def test_figures_must_come_in_their_number():
+    found = model.figures("code = 9\ncutoff_mhz = 77.1\ncutoff_mhz = 77.2\nnoise = nan\n")
+    assert model.take(found, "code", 1, "log") == [9.0]
+    with pytest.raises(model.ModelError, match="2 values of cutoff_mhz"):
+        model.take(found, "cutoff_mhz", 1, "log")
+    with pytest.raises(model.ModelError, match="0 values of noise"):
+        model.take(found, "noise", 1, "log")
+
+
+def test_deck_holds_the_corner_and_the_hand_written_levels(tmp_path):
+    path = model.compose(ROOT / "bench" / "model" / "section.sp", tmp_path,
+                         "header.spice", "cells.spice")
+    text = path.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("Assefil")
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert "$ROOT" not in text
+    assert ".subckt section_s1" in text
+    assert [line.strip() for line in lines].count(".end") == 1
+
+
+def test_bench_fails_outside_signoff():
+    environment = {name: value for name, value in os.environ.items()
+                   if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(SCRIPT), "bench"], env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "signoff environment" in result.stderr
+    assert " = " not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# make model's corner
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, expected", [("", "--corner tt"), ("ss", "--corner slow_cold"),
+                                              ("sf_cold", "--corner sf_cold")])
+def test_model_corner(corner, expected):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "arguments.py"),
+                             "model", corner], capture_output=True, text=True)
+    assert result.returncode == 0 and result.stdout.strip() == expected
+
+
+def test_model_corner_refuses_another():
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "arguments.py"),
+                             "model", "hot"], capture_output=True, text=True)
+    assert result.returncode == 2 and "sf_cold" in result.stderr
