@@ -103,7 +103,7 @@ strobe_en and done from clk_dig and cmp.
 The leaf cells are xschem schematics in cells/, netlisted by ``make cells``.
 The levels above them are hand-written SPICE in netlist/, and the logic is
 SystemVerilog in rtl/. S3, both halves, is the drawn cell core_q193
-(section 7), whose schematic is netlist/core_q193.spice with its children
+(section 9), whose schematic is netlist/core_q193.spice with its children
 buffer_s3, capbank_s3c1 and capbank_s3c2.
 
 .. list-table::
@@ -276,8 +276,8 @@ All figures in this section come from ``signoff run signoff/assefil.toml``
 (the run that ``make test`` makes, run in CI on a clean clone) at the four
 locked corners and sf_cold. S3 is the extracted core_q193 (capacitance
 only). S1, S2, the calibrator and the rest are schematics with junction
-areas and estimated wire loads. No figure comes from the model, which is
-not built yet.
+areas and estimated wire loads. No figure in this section comes from the
+model, whose comparison with the transistors is in section 7.
 
 5.1 Calibration and response
 ----------------------------
@@ -496,7 +496,7 @@ corner. The missed ones stand in signoff/pending with their attempts.
 The sections' Q is read at the -90 degree point of each section's
 response. S3's Q is capped by its follower's gain error (0.035 to 0.052)
 and input capacitance, and the drawn cell's wiring lowers it further
-(section 7). S1 and S2 are tuned so that the cascade meets the cutoff,
+(section 9). S1 and S2 are tuned so that the cascade meets the cutoff,
 droop and image rows with S3 as it is, which puts their own f0 above
 75 MHz, so the trim-range row, written for sections each tuned to 75 MHz,
 is missed while the whole filter reaches 75 MHz at codes 3.9 to 19.7. The
@@ -629,6 +629,85 @@ least 72.5 degrees, replica crossing 3.69 to 19.4 and output common mode
 row, stated at typical and 1.8 V, does not apply. The sections' Q, trim
 range and switch rows are missed there as at the sign-off corners.
 
+7. Real-number model
+====================
+
+The model is SystemVerilog with real numbers, run in Icarus Verilog. Each
+side of each section is rtl/assefil_section.sv, a second-order state-space
+update at a fixed step of 1/64 of the 52 MHz clock (0.30 ns) by the
+trapezoidal rule. Its f0 and Q follow from R1, R2, the bank capacitances C1 and C2 at the code, the
+follower's gain K, its Rout and its input capacitance, with
+
+  w0 = 1 / sqrt(R1 R2 C1 C2 + (R1 + R2) C2 Rout C1)
+
+  Q = 1 / (w0 ((R1 + R2) C2 + R1 C1 (1 - K) + Rout C1))
+
+Each follower (rtl/assefil_buffer.sv) is K x - a3 x^3 about its operating
+point, since the even terms cancel between the halves. The replica
+(rtl/assefil_replica.sv) charges its RC against 12/19 of the supply
+between the release and strobe flops' delays, and its comparator carries
+an offset. The real rtl/cal_sar.sv runs the search in the model
+(rtl/assefil_model.sv), and the model's cutoff is bisected on the
+amplitude of sines through the model's time-domain response.
+
+The command bench ``model`` (scripts/model.py) takes every parameter from
+block simulations at the same corner in the same run, with the extracted
+core_q193. The cascade's AC response at codes 0, 8, 16 and 31 gives C1
+and C2 of each section, between which they follow the code linearly. The
+buffers' AC and DC runs give K, Rout, the input capacitance and a3, and
+the calibrator's transient runs give the replica's time constant at codes
+0 and 31, the flops' delays and the comparator's offset. The same bench
+then runs the transistor calibration of section 5. The specification
+holds the two cutoffs within 5%. The table below is from the ``signoff run signoff/assefil.toml`` of the final CI run, with the extracted core_q193 in both the blocks' runs and the transistor calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 16 18 18
+
+   * - Corner
+     - Model code
+     - Model cutoff (MHz)
+     - Transistor code
+     - Transistor cutoff (MHz)
+     - Error (%)
+   * - tt
+     - 9
+     - 76.64
+     - 9
+     - 77.17
+     - 0.68
+   * - slow_cold
+     - 20
+     - 75.50
+     - 20
+     - 75.25
+     - 0.33
+   * - slow_hot
+     - 3
+     - 75.76
+     - 3
+     - 76.73
+     - 1.26
+   * - fast_cold
+     - 19
+     - 78.51
+     - 19
+     - 79.37
+     - 1.08
+   * - sf_cold
+     - 19
+     - 74.27
+     - 19
+     - 75.19
+     - 1.23
+
+In the same run the model's calibration and cutoff took 9.7 to 11.1
+CPU-seconds at each corner, and the transistor calibration 148 to 183, so
+the model ran 13.8 to 17.0 times faster. The blocks' own simulations for
+the parameters are not counted in either figure.
+The records of IM3 across the band and of the image after a
+zero-order-hold DAC, which are to run on the model, are not built yet.
+
 8. Calibration logic
 ====================
 
@@ -697,7 +776,7 @@ The routed block is below.
 .. image:: plots/cal_sar_routed.png
    :width: 50%
 
-7. Layout
+9. Layout
 =========
 
 core_q193 holds both halves of S3 and is drawn by layout/core_q193.tcl in
@@ -741,14 +820,37 @@ unit of 4.15 um and the replica's fit take up.
 
 .. image:: plots/core_q193.png
 
-8. Open items
-=============
+10. Verification status
+=======================
 
-Every item below stands in signoff/pending, which CI prints. The
-real-number model with ``make model``, ``make im3sweep`` and ``make
-image``, the self-checking logic bench, the Icarus reset test and the
-OpenROAD flow of the logic are not built, and with them two of the four
-planted faults. The project's own rows on the centred cutoff, each
-section's Q, the sections' trim range and the C1 switch resistance are
-missed after the attempts that the pending list records. The stretch goals
-on IM3 and noise are missed.
+``signoff run signoff/assefil.toml`` ends with SIGNOFF OPEN, and every
+failure in it stands in signoff/pending, which CI prints. The four planted
+faults that the specification asks for are below, with the check that
+catches each in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Planted fault
+     - Caught by
+     - Configuration
+   * - The replica's fixed capacitor with its bottom plate on the top net
+     - replica_range
+     - assefil.toml
+   * - The replica bank's bit 4 drawn with eight units
+     - cutoff (62.7 MHz at tt, code 17)
+     - assefil.toml
+   * - A missing via2 under a C2 column's strip of core_q193
+     - LVS
+     - core.toml
+   * - The kept bit cleared on the wrong comparator level in cal_sar
+     - logic_bench
+     - assefil.toml
+
+The open items are these. ``make im3sweep`` and ``make image``, the
+records on the model, are not built. The project's own rows on the
+centred cutoff, each section's Q, the sections' trim range and the C1
+switch resistance are missed after the attempts that the pending list
+records. The stretch goals on IM3 and noise are missed. Whether the bit-4
+fault also moves the model's code was not run.

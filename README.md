@@ -86,9 +86,9 @@ prints. signoff/assefil.toml holds the specification's rows and the
 project's own, at the four locked corners and sf_cold, with core_q193 from
 its layout, extracted with capacitance only. signoff/core.toml judges the
 drawn cell alone (DRC, LVS and its loop). Today the verdict of
-assefil.toml is OPEN, because the model, the logic's flow and benches and
-two planted faults are not built yet, and because the project's own rows
-on the centred cutoff, each section's Q, its trim range and the C1 switch
+assefil.toml is OPEN, because the model's records (`make im3sweep` and
+`make image`) are not built yet, and because the project's own rows on
+the centred cutoff, each section's Q, its trim range and the C1 switch
 resistance are missed.
 
 ## 4 Results
@@ -97,7 +97,8 @@ The table gives each row at its worst corner from the `signoff run
 signoff/assefil.toml` of `make test`, at the four locked corners and
 sf_cold. S3 is the extracted core_q193 (capacitance only), and S1, S2 and
 the calibrator are schematics with junction areas and estimated wire
-loads. No figure comes from the model, which is not built yet. The
+loads. Only the model's row compares the model (run in Icarus) with the
+transistors. The
 datasheet (doc/datasheet.rst) has every corner, the crossings and the
 plots.
 
@@ -116,8 +117,12 @@ plots.
 | Power while filtering | at most 24 mW | 21.5 mW | tt | met |
 | Loop unity-gain frequency | at least 1 GHz | 1.08 GHz | slow_hot | met |
 | Loop phase margin | at least 45 deg | 72.4 deg | fast_cold | met |
-| Model against transistors | at most 5% | not built | | open |
-| Logic bench, reset test, slack, routing | | not built | | open |
+| Model against transistors, calibrated cutoff | at most 5% | 1.26% (same code at every corner) | slow_hot | met |
+| Logic bench failures | 0 | 0 of 17 cases | tt | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | tt | met |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 4.989 ns | fast | met |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.108 ns | fast | met |
+| Routing, antenna and unrouted violations | 0 | 0 | tt | met |
 
 The project's own rows are below, from the same run.
 
@@ -146,11 +151,14 @@ with its reason.
 
 ## 5 Run times
 
-The whole of `.ci/run` took 1008 s on a clean clone with an empty HOME on
-this machine's 8 cores, and 117.5 CPU-minutes in all. Within it, the spec
-check of `signoff run signoff/assefil.toml` took 921 s and the whole of
-`signoff run signoff/core.toml` about a minute. Each ngspice run uses one
-thread. The calibration runs with the extracted cell dominate: five
-corners and twenty mismatch samples. On two cores the same run would take
-about an hour, inside CI's two hours. `make crossings` took 18 minutes on
-8 cores (128 CPU-minutes) and `make replicafit` 4 minutes.
+The whole of `.ci/run` took 1702 s on a clean clone with an empty HOME on
+this machine's 8 cores, inside CI's 30 minutes with little to spare.
+Within it, the spec check of `signoff run signoff/assefil.toml` took
+1166 s and its planted faults 470 s, and `signoff run signoff/core.toml`
+about a minute and a half. Each ngspice run uses one thread. The
+calibration runs with the extracted cell dominate: five corners and
+twenty mismatch samples, and the model bench's own transistor calibration
+at each corner. In that bench the model's calibration and cutoff took
+about 10 CPU-seconds a corner against 148 to 183 for the transistor
+calibration, 14 to 17 times faster. The OpenROAD flow of cal_sar takes
+about a minute.
