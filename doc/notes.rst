@@ -249,3 +249,28 @@ its bottom plate, and the kit's cap_mim_m3_1 model also carries a
 perimeter term. The extraction may count that edge twice, which would make
 the extracted filter slower than the silicon. It was not resolved, and the
 figures keep the extraction as it is.
+
+4. Model
+========
+
+4.1 Section outputs updated without a register
+----------------------------------------------
+
+In the section model that CI runs, each section sets its output with a
+blocking assignment on the step clock, and the next section reads it on
+the same edge. The order in which the sections update is therefore left
+to the simulator. Icarus gave 76.64 MHz at tt against 77.17 MHz on the
+transistors, while the exact continuous-time response of the same
+equations gives 77.05 MHz. The fix registers each section's output and
+prewarps the trapezoidal step. It gave 77.11 MHz at tt and errors of 0.08
+to 0.98% over the five corners, but CI has not run it yet, so the tree
+keeps the unregistered section until then.
+
+4.2 Section f0 and Q read at the -90 degree point
+-------------------------------------------------
+
+The model's sections were first given the f0 and Q that the section bench
+reads at each section's -90 degree point. The cascade's cutoff then missed
+the transistors' by 5 to 16%, because S3's input and Rout load S2 and bend
+S2's response. C1 and C2 are now fitted so that each model section's
+whole gain shape matches the transistor section up to twice the cutoff.
