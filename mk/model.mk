@@ -5,6 +5,7 @@
 
 MODEL_CONFIG ?= signoff/assefil.toml
 MODEL_OUT    := build/model/make
+MODEL_LOG    := build/model/make.log
 
 .PHONY: model im3sweep image
 
@@ -16,12 +17,12 @@ MODEL_OUT    := build/model/make
 # fails where the bench failed or the row is not met.
 model: all
 	@options=$$(python3 scripts/arguments.py model "$(CORNER)") || exit 2; \
-	mkdir -p $(MODEL_OUT); \
+	mkdir -p build/model; \
 	status=0; signoff sim $(MODEL_CONFIG) model $$options --samples 0 --out $(MODEL_OUT) \
-	    > $(MODEL_OUT)/sim.log 2>&1 || status=$$?; \
-	grep -E '^(model|row model_agreement)' $(MODEL_OUT)/sim.log; \
-	test $$status -eq 0 || { cat $(MODEL_OUT)/sim.log; exit 1; }; \
-	grep -q '^row model_agreement, met' $(MODEL_OUT)/sim.log
+	    > $(MODEL_LOG) 2>&1 || status=$$?; \
+	grep -E '^(model|row model_agreement)' $(MODEL_LOG); \
+	test $$status -eq 0 || { cat $(MODEL_LOG); exit 1; }; \
+	grep -q '^row model_agreement, met' $(MODEL_LOG)
 
 # ----------------------------------------------------------------------------
 # Long records on the model

@@ -1,39 +1,40 @@
 // ============================================================================
 // assefil_section.sv
-// Real-number Sallen-Key section with its follower
+// Real-number model of one unity-gain Sallen-Key section
 // ============================================================================
 
 `timescale 1ns / 1fs
 
-// One side of a unity-gain section. R1 runs from the input to the mid node
-// a, R2 from a to the follower's input x, C2 from x to ground, and C1 from a
-// back to the output o. The follower drives o through Rout:
+// R1 runs from the input to x, R2 from x to mid, C1 from x to the output and
+// C2 with the follower's input capacitance from mid to ground. The follower
+// drives the output through its Rout. The states are the voltage on mid and
+// the voltage across C1, and both take one trapezoidal step on each tick.
 //
-//   e   = K x - a3 x^3
-//   a   = (vin/R1 + x/R2 + (q + e)/Rout) / (1/R1 + 1/R2 + 1/Rout)
-//   dx  = (a - x) / (R2 C2)
-//   dq  = (a - q - e) / (Rout C1)       q = a - o, the voltage on C1
+// With the follower's gain K the section's response is
 //
-// The linear part is integrated by the trapezoidal rule (the bilinear map),
-// and the cubic term enters as an input from the previous step. C1 and C2
-// follow the code piecewise linearly between codes 0, 8, 16 and 31, where
-// they are fitted to the transistor section.
+//     out / in = (K + s Rout C1 + s^2 Rout C1 R2 C2) / (1 + a1 s + a2 s^2)
+//     a1 = (R1 + R2) C2 + R1 C1 (1 - K) + Rout C1
+//     a2 = R1 R2 C1 C2 + (R1 + R2) C2 Rout C1
+//     w0 = 1 / sqrt(a2),  Q = sqrt(a2) / a1
+//
+// where C2 includes the input capacitance. The banks' capacitances are given
+// at codes 0, 8, 16 and 31, and follow the code linearly between them.
 module assefil_section #(
-    parameter real R1_OHM      = 3.5e3,
-    parameter real R2_OHM      = 3.5e3,
-    parameter real C1_CODE0_F  = 0.4e-12,
-    parameter real C1_CODE8_F  = 0.5e-12,
-    parameter real C1_CODE16_F = 0.6e-12,
-    parameter real C1_CODE31_F = 0.8e-12,
-    parameter real C2_CODE0_F  = 0.2e-12,   // bank and wiring, without Cin
-    parameter real C2_CODE8_F  = 0.3e-12,
-    parameter real C2_CODE16_F = 0.4e-12,
-    parameter real C2_CODE31_F = 0.6e-12,
-    parameter real GAIN        = 0.96,      // follower K
-    parameter real ROUT_OHM    = 100.0,
-    parameter real CIN_F       = 70.0e-15,
-    parameter real CUBIC       = 0.0,       // a3, per V^2
-    parameter real STEP_NS     = 0.1
+    parameter real R1_OHM      = 3546.0,
+    parameter real R2_OHM      = 3496.0,
+    parameter real C1_CODE0_F  = 0.40e-12,
+    parameter real C1_CODE8_F  = 0.50e-12,
+    parameter real C1_CODE16_F = 0.60e-12,
+    parameter real C1_CODE31_F = 0.80e-12,
+    parameter real C2_CODE0_F  = 0.20e-12,   // bank and wiring, without Cin
+    parameter real C2_CODE8_F  = 0.30e-12,
+    parameter real C2_CODE16_F = 0.40e-12,
+    parameter real C2_CODE31_F = 0.60e-12,
+    parameter real GAIN        = 0.96,       // follower K
+    parameter real ROUT_OHM    = 110.0,
+    parameter real CIN_F       = 80.0e-15,
+    parameter real CUBIC       = 0.0,        // a3, per V^2
+    parameter real STEP_NS     = 0.3
 ) (
     input  logic       tick,
     input  logic [4:0] code,
@@ -41,102 +42,145 @@ module assefil_section #(
     output real        section_out
 );
 
-    localparam real STEP_S = STEP_NS * 1.0e-9;
+    localparam real PI = 3.14159265358979;
 
-    // Bank law
-    function automatic real at_code(input int value, input real at0, input real at8,
-                                    input real at16, input real at31);
-        if (value <= 8)  return at0 + (at8 - at0) * value / 8.0;
-        if (value <= 16) return at8 + (at16 - at8) * (value - 8) / 8.0;
-        return at16 + (at31 - at16) * (value - 16) / 15.0;
-    endfunction
-
-    real r1, r2, c1, c2, gain, rout;
-
-    always @* begin
-        r1   = R1_OHM;
-        r2   = R2_OHM;
-        c1   = at_code(code, C1_CODE0_F, C1_CODE8_F, C1_CODE16_F, C1_CODE31_F);
-        c2   = at_code(code, C2_CODE0_F, C2_CODE8_F, C2_CODE16_F, C2_CODE31_F) + CIN_F;
-        gain = GAIN;
-        rout = ROUT_OHM;
-    end
-
-    // Pole frequency and Q
-    real w0;
-    real f0_hz;
-    real q;
-
-    always @* begin
-        w0    = 1.0 / $sqrt(r1 * r2 * c1 * c2 + (r1 + r2) * c2 * rout * c1);
-        f0_hz = w0 / (2.0 * 3.141592653589793);
-        q     = 1.0 / (w0 * ((r1 + r2) * c2 + r1 * c1 * (1.0 - gain) + rout * c1));
-    end
-
+    // ------------------------------------------------------------------------
     // Follower
-    real x_state;
-    real follower_out;
+    // ------------------------------------------------------------------------
+    real mid;
+    real follower;
 
-    assefil_buffer #(.GAIN (GAIN), .CUBIC (CUBIC)) follower (
-        .follower_in  (x_state),
-        .follower_out (follower_out)
+    assefil_buffer #(
+        .GAIN  (GAIN),
+        .CUBIC (CUBIC)
+    ) buffer (
+        .follower_in  (mid),
+        .follower_out (follower)
     );
 
-    // State and previous inputs
-    real q_state;
-    real vin_last;
-    real n_last;
+    // ------------------------------------------------------------------------
+    // Bank law
+    // ------------------------------------------------------------------------
+    function automatic real bank(input int at, input real at0, input real at8,
+                                 input real at16, input real at31);
+        if (at <= 8)       return at0 + (at8 - at0) * at / 8.0;
+        else if (at <= 16) return at8 + (at16 - at8) * (at - 8) / 8.0;
+        else               return at16 + (at31 - at16) * (at - 16) / 15.0;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Pole frequency, Q and the step at the code
+    // ------------------------------------------------------------------------
+    real c1, c2;
+    real a1, a2;
+    real f0_hz, q;
+
+    // C1 current, g = g_mid mid + g_across across + g_in in
+    //                + g_cubic (follower - GAIN mid)
+    real g_mid, g_across, g_in, g_cubic;
+
+    // next state from the states, the inputs and the cubic part
+    real step_mm, step_ma, step_am, step_aa;
+    real step_min, step_ain, step_mcubic, step_acubic;
+
+    task automatic retune(input int at);
+        real conductance, divider, warped, half, determinant;
+        real mm, ma, am, aa, min, ain, mcubic, acubic;
+        real left_mm, left_ma, left_am, left_aa;
+        real right_mm, right_ma, right_am, right_aa;
+
+        c1 = bank(at, C1_CODE0_F, C1_CODE8_F, C1_CODE16_F, C1_CODE31_F);
+        c2 = bank(at, C2_CODE0_F, C2_CODE8_F, C2_CODE16_F, C2_CODE31_F) + CIN_F;
+
+        a1    = (R1_OHM + R2_OHM) * c2 + R1_OHM * c1 * (1.0 - GAIN) + ROUT_OHM * c1;
+        a2    = R1_OHM * R2_OHM * c1 * c2 + (R1_OHM + R2_OHM) * c2 * ROUT_OHM * c1;
+        f0_hz = 1.0 / (2.0 * PI * $sqrt(a2));
+        q     = $sqrt(a2) / a1;
+
+        // C1 current, with x = across + out and out = follower + Rout g
+        conductance = 1.0 / R1_OHM + 1.0 / R2_OHM;
+        divider     = 1.0 + ROUT_OHM * conductance;
+        g_mid       = (1.0 / R2_OHM - conductance * GAIN) / divider;
+        g_across    = -conductance / divider;
+        g_in        = 1.0 / (R1_OHM * divider);
+        g_cubic     = -conductance / divider;
+
+        // d mid / dt = (x - mid) / (R2 C2), d across / dt = g / C1
+        mm     = (GAIN - 1.0 + ROUT_OHM * g_mid) / (R2_OHM * c2);
+        ma     = (1.0 + ROUT_OHM * g_across) / (R2_OHM * c2);
+        min    = ROUT_OHM * g_in / (R2_OHM * c2);
+        mcubic = (1.0 + ROUT_OHM * g_cubic) / (R2_OHM * c2);
+        am     = g_mid / c1;
+        aa     = g_across / c1;
+        ain    = g_in / c1;
+        acubic = g_cubic / c1;
+
+        // Trapezoidal step, prewarped so that the pole frequency is exact.
+        warped = 2.0 * $tan(PI * f0_hz * STEP_NS * 1.0e-9) / (2.0 * PI * f0_hz);
+        half   = warped / 2.0;
+
+        left_mm  = 1.0 - half * mm;
+        left_ma  = -half * ma;
+        left_am  = -half * am;
+        left_aa  = 1.0 - half * aa;
+        right_mm = 1.0 + half * mm;
+        right_ma = half * ma;
+        right_am = half * am;
+        right_aa = 1.0 + half * aa;
+
+        determinant = left_mm * left_aa - left_ma * left_am;
+        step_mm = ( left_aa * right_mm - left_ma * right_am) / determinant;
+        step_ma = ( left_aa * right_ma - left_ma * right_aa) / determinant;
+        step_am = (-left_am * right_mm + left_mm * right_am) / determinant;
+        step_aa = (-left_am * right_ma + left_mm * right_aa) / determinant;
+
+        // each input enters at both ends of the step, the cubic part at one
+        step_min    = half * ( left_aa * min - left_ma * ain) / determinant;
+        step_ain    = half * (-left_am * min + left_mm * ain) / determinant;
+        step_mcubic = warped * ( left_aa * mcubic - left_ma * acubic) / determinant;
+        step_acubic = warped * (-left_am * mcubic + left_mm * acubic) / determinant;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Step
+    // ------------------------------------------------------------------------
+    // The follower's output is that of the present mid, so its cubic part is
+    // one step behind the linear part, far below the step's own error. The
+    // output is registered, so each section adds one step of delay.
+    int  tuned;
+    real across;
+    real previous_in;
+    real cubic_part;
+    real next_mid;
+    real next_across;
 
     initial begin
-        x_state     = 0.0;
-        q_state     = 0.0;
-        vin_last    = 0.0;
-        n_last      = 0.0;
+        mid         = 0.0;
+        across      = 0.0;
+        previous_in = 0.0;
         section_out = 0.0;
+        tuned       = 0;
+        retune(0);
     end
 
-    // Trapezoidal step
-    real g_sum, alpha, beta, gamma, tau2, tauo;
-    real a11, a12, a21, a22, b1, b2, n1, n2;
-    real m11, m12, m21, m22, det;
-    real p11, p12, p21, p22;
-    real rhs1, rhs2, n_now, vin;
-
     always @(posedge tick) begin
-        vin   = section_in;
-        g_sum = 1.0 / r1 + 1.0 / r2 + 1.0 / rout;
-        alpha = 1.0 / (r1 * g_sum);
-        beta  = (1.0 / r2 + gain / rout) / g_sum;
-        gamma = 1.0 / (rout * g_sum);
-        tau2  = r2 * c2;
-        tauo  = rout * c1;
+        if (!$isunknown(code) && code != tuned) begin
+            tuned = int'(code);
+            retune(int'(code));
+        end
 
-        a11 = (beta - 1.0) / tau2;   a12 = gamma / tau2;
-        a21 = (beta - gain) / tauo;  a22 = (gamma - 1.0) / tauo;
-        b1  = alpha / tau2;          b2  = alpha / tauo;
-        n1  = gamma / tau2;          n2  = (gamma - 1.0) / tauo;
+        cubic_part  = follower - GAIN * mid;
+        next_mid    = step_mm * mid + step_ma * across
+                    + step_min * (previous_in + section_in) + step_mcubic * cubic_part;
+        next_across = step_am * mid + step_aa * across
+                    + step_ain * (previous_in + section_in) + step_acubic * cubic_part;
+        mid         = next_mid;
+        across      = next_across;
+        previous_in = section_in;
 
-        // (I - hA/2)^-1 and (I + hA/2)
-        m11 = 1.0 - 0.5 * STEP_S * a11;  m12 = -0.5 * STEP_S * a12;
-        m21 = -0.5 * STEP_S * a21;       m22 = 1.0 - 0.5 * STEP_S * a22;
-        det = m11 * m22 - m12 * m21;
-        p11 = 1.0 + 0.5 * STEP_S * a11;  p12 = 0.5 * STEP_S * a12;
-        p21 = 0.5 * STEP_S * a21;        p22 = 1.0 + 0.5 * STEP_S * a22;
-
-        // cubic part of the follower, from the present state
-        n_now = follower_out - gain * x_state;
-        rhs1  = p11 * x_state + p12 * q_state
-              + 0.5 * STEP_S * (b1 * (vin + vin_last) + n1 * (n_now + n_last));
-        rhs2  = p21 * x_state + p22 * q_state
-              + 0.5 * STEP_S * (b2 * (vin + vin_last) + n2 * (n_now + n_last));
-
-        x_state  = ( m22 * rhs1 - m12 * rhs2) / det;
-        q_state  = (-m21 * rhs1 + m11 * rhs2) / det;
-        vin_last = vin;
-        n_last   = n_now;
-
-        // o = a - q
-        section_out = alpha * vin + beta * x_state + (gamma - 1.0) * q_state + gamma * n_now;
+        section_out <= GAIN * mid + cubic_part
+                     + ROUT_OHM * (g_mid * mid + g_across * across + g_in * section_in
+                                   + g_cubic * cubic_part);
     end
 
 endmodule

@@ -408,8 +408,7 @@ class Model:
         return found, name
 
     def gain(self, frequency):
-        periods = max(20, math.ceil(1e-6 * frequency))
-        record_ns = 1.1e9 * periods / frequency
+        record_ns = max(400.0, 1.1e9 / frequency)
         found, name = self.record("+stimulus=sine", f"+frequency={frequency!r}",
                                   "+amplitude=0.01", "+settle_ns=200",
                                   f"+record_ns={record_ns:.6f}")
@@ -440,11 +439,13 @@ def bench():
     found = simulate(runner, "blocks", "bench/model/calibrator.sp", header, netlist)
     replica_values, notes = replica_parameters(found, unit, supply)
 
+    blocks = {**section_values, **buffer_values}
     parameters = dict(replica_values)
     for section in SECTIONS:
-        for name in sorted(section_values) + sorted(buffer_values):
-            if name.startswith(f"S{section}_"):
-                parameters[name] = {**section_values, **buffer_values}[name]
+        names = ["R1_OHM", "R2_OHM", *(f"C1_CODE{code}_F" for code in ANCHOR_CODES),
+                 *(f"C2_CODE{code}_F" for code in ANCHOR_CODES),
+                 "GAIN", "ROUT_OHM", "CIN_F", "CUBIC"]
+        parameters.update((f"S{section}_{name}", blocks[f"S{section}_{name}"]) for name in names)
     write_parameters(folder / "parameters.svh", parameters, corner)
 
     # model

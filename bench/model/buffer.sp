@@ -14,11 +14,12 @@ Assefil buffer bench for the model
 * ----------------------------------------------------------------------------
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* Each cascade has its own bias, as a shared nbias would couple them.
-ireference_small vdd ibias_small 100u
-xbias_small ibias_small nbias_small vdd vss bias
-ireference_large vdd ibias_large 100u
-xbias_large ibias_large nbias_large vdd vss bias
+* The cascade and the followers have a bias each, as a shared nbias would
+* couple them.
+ireference_cascade vdd ibias_cascade 100u
+xbias_cascade ibias_cascade nbias_cascade vdd vss bias
+ireference_transfer vdd ibias_transfer 100u
+xbias_transfer ibias_transfer nbias_transfer vdd vss bias
 * Ideal 0.9 V return, the virtual ground of the differential load
 vreference vcm 0 0.9
 
@@ -43,10 +44,10 @@ vsource_p source_p 0 dc 0 ac 1
 rsource_p source_p coupled_p 50
 ccouple_p coupled_p in_p 1n
 rinput_p  in_p vcm 20k
-xs1_p in_p o1_p o1_p m1_p p1_p nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xs1_p in_p o1_p o1_p m1_p p1_p nbias_cascade b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
 vsense1 m1_p p1_p 0
 iprobe1 0 o1_p dc 0 ac 0
-xs2_p o1_p o2_p o2_p m2_p p2_p nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xs2_p o1_p o2_p o2_p m2_p p2_p nbias_cascade b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
 vsense2 m2_p p2_p 0
 iprobe2 0 o2_p dc 0 ac 0
 vsense3 m3_p p3_p 0
@@ -58,12 +59,12 @@ vsource_n source_n 0 0
 rsource_n source_n coupled_n 50
 ccouple_n coupled_n in_n 1n
 rinput_n  in_n vcm 20k
-xs1_n in_n o1_n o1_n m1_n m1_n nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
-xs2_n o1_n o2_n o2_n m2_n m2_n nbias_small b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
+xs1_n in_n o1_n o1_n m1_n m1_n nbias_cascade b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s1
+xs2_n o1_n o2_n o2_n m2_n m2_n nbias_cascade b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss section_s2
 cload_n o3_n 0 1p
 rload_n o3_n vcm 10k
 
-xs3 o2_p o2_n o3_p o3_n o3_p o3_n m3_p m3_n p3_p m3_n nbias_small
+xs3 o2_p o2_n o3_p o3_n o3_p o3_n m3_p m3_n p3_p m3_n nbias_cascade
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 
 * ----------------------------------------------------------------------------
@@ -84,13 +85,13 @@ edrive2_n drive2_n common2 drive 0 -1
 edrive3_p drive3_p common3 drive 0 1
 edrive3_n drive3_n common3 drive 0 -1
 
-xfollow1_p drive1_p follow1_p follow1_p nbias_large vdd vss buffer
-xfollow1_n drive1_n follow1_n follow1_n nbias_large vdd vss buffer
-xfollow2_p drive2_p follow2_p follow2_p nbias_large vdd vss buffer
-xfollow2_n drive2_n follow2_n follow2_n nbias_large vdd vss buffer
+xfollow1_p drive1_p follow1_p follow1_p nbias_transfer vdd vss buffer
+xfollow1_n drive1_n follow1_n follow1_n nbias_transfer vdd vss buffer
+xfollow2_p drive2_p follow2_p follow2_p nbias_transfer vdd vss buffer
+xfollow2_n drive2_n follow2_n follow2_n nbias_transfer vdd vss buffer
 
 xfollow3 drive3_p drive3_n follow3_p follow3_n follow3_p follow3_n
-+ follow_mid_p follow_mid_n drive3_p drive3_n nbias_large
++ follow_mid_p follow_mid_n drive3_p drive3_n nbias_transfer
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
 cfollow3_p follow3_p 0 1p
 rfollow3_p follow3_p vcm 10k
