@@ -413,8 +413,8 @@ class Model:
                                   "+amplitude=0.01", "+settle_ns=200",
                                   f"+record_ns={record_ns:.6f}")
         start = take(found, "window_start_s", 1, f"{name}.log")[0]
-        table = read_table(self.runner.folder / f"{name}.txt", 2)
-        return tone(table[:, 0], table[:, 1], frequency, start) / 0.01
+        table = read_table(self.runner.folder / f"{name}.txt", 3)
+        return tone(table[:, 0], table[:, 2], frequency, start) / 0.01
 
 
 # ----------------------------------------------------------------------------
@@ -463,9 +463,10 @@ def bench():
         raise ModelError("calibration.log: the banks did not see the chosen code")
     table = read_table(folder / "response.txt", 3)
     try:
-        transistor_cutoff = measure.response(table[:, 0], table[:, 1], table[:, 2])["cutoff_mhz"]
+        transistor_response = measure.response(table[:, 0], table[:, 1], table[:, 2])
     except measure.MeasureError as error:
         raise ModelError(f"response.txt: {error}")
+    transistor_cutoff = transistor_response["cutoff_mhz"]
 
     model_code = model.codes.pop()
     error = abs(model_cutoff - transistor_cutoff) / transistor_cutoff * 100
@@ -476,6 +477,7 @@ def bench():
         ("transistor_code", transistor_code),
         ("model_cutoff_mhz", model_cutoff),
         ("transistor_cutoff_mhz", transistor_cutoff),
+        ("transistor_image_db", transistor_response["image_db"]),
         ("cutoff_error_pct", error),
         ("model_cpu_s", model_seconds),
         ("transistor_cpu_s", transistor_seconds),
@@ -484,8 +486,11 @@ def bench():
         ("model_offset_mv", 1000 * replica_values["OFFSET_V"]),
         ("comparator_offset_mv", notes["comparator_offset_mv"]),
     ]
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
+    lines = [f"{name} = {value:.6g}" for name, value in results]
+    print("\n".join(lines))
+
+    # The records of make im3sweep and make image read them beside parameters.svh.
+    (folder / "results.txt").write_text("\n".join(lines) + "\n")
 
 
 def main(argv):

@@ -12,11 +12,14 @@
 //   +stimulus=sine              +frequency=HZ
 //   +stimulus=twotone           +tone_low=HZ +tone_high=HZ
 //   +stimulus=dac               the two tones held at +sample_rate=HZ
+//   +stimulus=comb              +tone_count=N tones at +tone_step=HZ and
+//                               its multiples, held at +sample_rate=HZ
 //   +amplitude=V                differential peak of each tone
 //   +settle_ns=NS +record_ns=NS +output=FILE
 //
-// The record holds the time from the start of the stimulus in seconds and
-// the differential output in volts, one step a line.
+// The record holds the time from the start of the stimulus in seconds, the
+// differential source and the differential output in volts, one step a
+// line.
 module model_bench;
 
     localparam real CLOCK_NS   = 1000.0 / 52.0;
@@ -73,11 +76,13 @@ module model_bench;
     localparam int SINE    = 1;
     localparam int TWOTONE = 2;
     localparam int DAC     = 3;
+    localparam int COMB    = 4;
 
     string stimulus;
     string output_name;
     int    mode;
-    real   frequency, tone_low, tone_high, sample_rate, amplitude;
+    real   frequency, tone_low, tone_high, sample_rate, amplitude, tone_step;
+    int    tone_count;
     real   settle_ns, record_ns;
     real   started;
     int    running;
@@ -86,11 +91,27 @@ module model_bench;
         return amplitude * ($sin(2.0 * PI * tone_low * at) + $sin(2.0 * PI * tone_high * at));
     endfunction
 
+    // Newman's phases keep the comb's crest factor low.
+    function automatic real comb(input real at);
+        real sum;
+        sum = 0.0;
+        for (int k = 1; k <= tone_count; k++)
+            sum += amplitude * $sin(2.0 * PI * k * tone_step * at + PI * (k - 1) * (k - 1) / tone_count);
+        return sum;
+    endfunction
+
+    // The hold rounds up by a millionth of a sample, so that a step that
+    // lands on a sample edge is not held one step too long by rounding.
+    function automatic real held(input real at);
+        return $floor(at * sample_rate + 1.0e-6) / sample_rate;
+    endfunction
+
     function automatic real wave(input real at);
         case (mode)
             SINE:    return amplitude * $sin(2.0 * PI * frequency * at);
             TWOTONE: return tones(at);
-            DAC:     return tones($floor(at * sample_rate) / sample_rate);
+            DAC:     return tones(held(at));
+            COMB:    return comb(held(at));
             default: return 0.0;
         endcase
     endfunction
@@ -104,6 +125,8 @@ module model_bench;
         if (!$value$plusargs("tone_high=%f", tone_high))    tone_high   = 20.0e6;
         if (!$value$plusargs("sample_rate=%f", sample_rate)) sample_rate = 208.0e6;
         if (!$value$plusargs("amplitude=%f", amplitude))    amplitude   = 0.125;
+        if (!$value$plusargs("tone_step=%f", tone_step))    tone_step   = 10.0e6;
+        if (!$value$plusargs("tone_count=%d", tone_count))  tone_count  = 6;
         if (!$value$plusargs("settle_ns=%f", settle_ns))    settle_ns   = 200.0;
         if (!$value$plusargs("record_ns=%f", record_ns))    record_ns   = 1000.0;
         if (!$value$plusargs("output=%s", output_name))     output_name = "record.txt";
@@ -111,6 +134,7 @@ module model_bench;
         else if (stimulus == "sine")    mode = SINE;
         else if (stimulus == "twotone") mode = TWOTONE;
         else if (stimulus == "dac")     mode = DAC;
+        else if (stimulus == "comb")    mode = COMB;
         else $fatal(1, "unknown stimulus '%s'", stimulus);
     end
 
@@ -155,13 +179,14 @@ module model_bench;
             running = 1;
             #(settle_ns);
             $display("window_start_s = %.9e", settle_ns * 1.0e-9);
-            if (mode != SINE) begin
+            if (mode == TWOTONE || mode == DAC) begin
                 $display("tone_low_hz = %.9e", tone_low);
                 $display("tone_high_hz = %.9e", tone_high);
             end
             while ($realtime - started < settle_ns + record_ns) begin
                 @(negedge model.tick);
-                $fwrite(file, "%.12e %.12e\n", ($realtime - started) * 1.0e-9, filter_out);
+                $fwrite(file, "%.12e %.12e %.12e\n", ($realtime - started) * 1.0e-9, source,
+                        filter_out);
             end
             $fclose(file);
         end
