@@ -27,6 +27,32 @@ model: all
 # ----------------------------------------------------------------------------
 # Long records on the model
 # ----------------------------------------------------------------------------
-im3sweep image:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# Each record runs the bench model at the five sign-off corners for the
+# model's parameters, then the model itself, and commits a CSV and a plot.
+# signoff's own exit status is left to scripts/records.py, which fails when a
+# corner's run left no parameters or figures.
+RECORD_OUT     := build/records
+RECORD_CORNERS := tt,slow_cold,slow_hot,fast_cold,sf_cold
+RECORD_JOBS    ?= 5
+
+define record_blocks
+	@mkdir -p $(RECORD_OUT)/$(1)
+	-signoff sim $(MODEL_CONFIG) model --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
+	    --samples 0 --out $(RECORD_OUT)/$(1)/blocks > $(RECORD_OUT)/$(1)/blocks.log 2>&1
+	@grep -E '^row ' $(RECORD_OUT)/$(1)/blocks.log || cat $(RECORD_OUT)/$(1)/blocks.log
+endef
+
+im3sweep: all
+	$(call record_blocks,im3sweep)
+	-signoff sim $(MODEL_CONFIG) twotone --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
+	    --samples 0 --out $(RECORD_OUT)/im3sweep/twotone > $(RECORD_OUT)/im3sweep/twotone.log 2>&1
+	@grep -E '^row ' $(RECORD_OUT)/im3sweep/twotone.log || cat $(RECORD_OUT)/im3sweep/twotone.log
+	python3 scripts/records.py im3sweep --blocks $(RECORD_OUT)/im3sweep/blocks \
+	    --twotone $(RECORD_OUT)/im3sweep/twotone --work $(RECORD_OUT)/im3sweep/model \
+	    --csv doc/records/im3sweep.csv --plot doc/plots/im3sweep.png --jobs $(RECORD_JOBS)
+
+image: all
+	$(call record_blocks,image)
+	python3 scripts/records.py image --blocks $(RECORD_OUT)/image/blocks \
+	    --work $(RECORD_OUT)/image/model --csv doc/records/image.csv \
+	    --spectrum doc/records/image_spectrum.csv --plot doc/plots/image.png --jobs $(RECORD_JOBS)

@@ -47,7 +47,8 @@ The Makefile drives everything from the project's root.
 | `make flow` | the kit's stock OpenROAD flow of cal_sar on sky130hd at 52 MHz, then OpenSTA at the slow and fast corners; prints slack and violations |
 | `make flowplot` | draws doc/plots/cal_sar_routed.png after `make flow` |
 | `make model CORNER=tt` | the real-number model, fitted to block simulations at the corner, against the transistor calibration at that corner; prints both codes and cutoffs and their error |
-| `make im3sweep`, `make image` | not built yet; they exit 1 |
+| `make im3sweep` | the bench model at the five sign-off corners, then IM3 of two tones 1 MHz apart across the band on the model at each; writes doc/records/im3sweep.csv and doc/plots/im3sweep.png |
+| `make image` | the bench model at the five sign-off corners, then six tones after a 208 MS/s hold on the model at each; writes doc/records/image.csv, image_spectrum.csv and doc/plots/image.png |
 
 The model (rtl/assefil_*.sv and bench/model/) runs in Icarus Verilog,
 which takes real numbers through module ports and has the four-state
@@ -66,7 +67,7 @@ d_cosim, xschem, Verilator, Icarus Verilog 13, Yosys, OpenROAD with
 OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by default), Magic,
 netgen, KLayout, the SKY130 kit under PDK_ROOT (sky130A), GNU make, g++,
 Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
-command. `make plots` also needs
+command. `make plots`, `make im3sweep` and `make image` also need
 matplotlib. `.ci/run` installs g++ from Debian's packages where it is
 missing and NumPy and pytest from PyPI, and stops with a message where
 another tool is missing.
