@@ -104,6 +104,58 @@ in C), and a replica on the banks' law calibrated to 65.3 to 86.6 MHz
 over the corners. The replica's law is now fitted to the filter's
 simulated cutoff (note 1.13).
 
+Probes at each section's resonance at tt later showed that the input
+capacitance explains little of it in S1 and S2. Their C1/C2, with the
+follower's input of 76 and 97 to 99 fF in C2, moves by 5% at most over the
+code, worth about 2.5% of Q. The follower's input draws a negative
+conductance that grows with the square of the frequency (S1 -15.6 uS at
+code 0 and -3.9 uS at code 31, S2 -25.0 and -9.9 uS), and its phase lag
+(-4.2 degrees in S1, and a gain of 0.82 at -8.8 degrees in S2's follower
+under S3's load) adds to it. Both add a fixed amount to the section's
+second-order term, which weighs most where the capacitors are small, so Q
+is raised most at the low codes.
+
+1.10.1 Banks that step faster in C1 than in C2
+----------------------------------------------
+
+One attempt on S1's and S2's Q, made in a copy with the section bench,
+gives the C1 banks a larger step than the C2 banks while C1 C2 at each
+end stays near today's. The table below gives the sizes tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Fixed plate side (um), now and tried
+     - Unit side (um), now and tried
+     - Step of C(0) a code, now and tried
+   * - capbank_s1c1
+     - 11.015, 10.138
+     - 2.54, 2.739
+     - 4.5%, 6.05%
+   * - capbank_s1c2
+     - 9.384, 10.374
+     - 2.469, 2.246
+     - 4.5%, 3.6%
+   * - capbank_s2c1
+     - 10.691, 11.928
+     - 2.478, 3.099
+     - 4.5%, 5.87%
+   * - capbank_s2c2
+     - 6.243, 4.774
+     - 1.995, 1.549
+     - 4.5%, 3.37%
+
+The section bench then read S1's Q as 0.510 to 0.529 and S2's as 0.683 to
+0.737 at codes 0 and 31 over the five sign-off corners, inside both rows.
+The filter's cutoff at tt moved by 1.0%, 8.2% and 11.5% at codes 0, 16 and
+31, so the replica's law must be fitted again (make replicafit) and the
+replica bank resized before the banks can change. S2's step overshoot
+rose from 9.1% to 13.7% at tt, and the S1 and S2 C1 switches' Ron C from
+4.77% and 4.56% to 5.46% and 6.83% at slow_hot. The trim range moved from
+-17.3% to -16.5% at sf_cold. This was not taken into the product yet, so
+the rows stay open.
+
 1.11 The S3 input pair sets S3's C2
 -----------------------------------
 
@@ -141,6 +193,18 @@ S1 and S2 gates of 3.3 and 6.7 um a unit took the loop to 0.80 GHz at
 slow_hot, and S3's of 8 and 16 um to 0.87 GHz. They are 1 and 2 um, and 4
 and 8 um a unit. The C1 switch resistance stays above the own row's 1% of
 1/w0 (switch_rc), which is open.
+
+Two more attempts were made in a copy, on the schematics at slow_hot.
+Gates of pfet_01v8 at L 0.15 in place of pfet_01v8_lvt at L 0.35, at the
+same gate capacitance, gave 2.67%, 2.56% and 7.20% in S1, S2 and S3, with
+the loop at 1.30 GHz at least, so a transmission gate at 0.9 V does not
+reach 1%. C1 has no plate at ground, so the switch cannot move to a bottom
+plate. Splitting each unit into two plates of twice the unit in series,
+with an nfet between them whose channel sits at vss, gave 0.80%, 0.76%
+and 0.83% (measured in a deck of the attempt's own, since bench/switch.sp
+reads the transmission gate's node), with the loop at 1.19 GHz. Its
+junctions put 0.27 to 0.35 pF from x to vss in S3, and S3's Q fell from
+1.15 to 1.84 to 0.99 to 1.34 over four corners, so it was not taken.
 
 2. Benches and logic
 ====================
@@ -262,9 +326,8 @@ the same edge. The order in which the sections update is therefore left
 to the simulator. Icarus gave 76.64 MHz at tt against 77.17 MHz on the
 transistors, while the exact continuous-time response of the same
 equations gives 77.05 MHz. The fix registers each section's output and
-prewarps the trapezoidal step. It gave 77.11 MHz at tt and errors of 0.08
-to 0.98% over the five corners, but CI has not run it yet, so the tree
-keeps the unregistered section until then.
+prewarps the trapezoidal step. The make im3sweep run of this section
+gave 77.11 MHz at tt and errors of 0.08 to 0.98% over the five corners.
 
 4.2 Section f0 and Q read at the -90 degree point
 -------------------------------------------------
@@ -274,3 +337,14 @@ reads at each section's -90 degree point. The cascade's cutoff then missed
 the transistors' by 5 to 16%, because S3's input and Rout load S2 and bend
 S2's response. C1 and C2 are now fitted so that each model section's
 whole gain shape matches the transistor section up to twice the cutoff.
+
+4.3 A short replica bit stopped the model bench
+-----------------------------------------------
+
+The bench model was run once at tt in a copy with the planted fault that
+draws the replica's bit 4 with eight units. The calibrator deck placed the
+comparator's turning window on a straight line between the crossings at
+codes 0 and 31, found no turning within 1 ns of it, and the bench stopped
+without a figure. The transistors chose code 17 there. A straight line
+through the two ends cannot hold a bit whose weight is wrong, so the
+replica law of the model now takes one weight for each bit.
