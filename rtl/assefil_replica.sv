@@ -10,6 +10,11 @@ module assefil_replica #(
     parameter real RESISTANCE   = 9.6e3,     // ohm
     parameter real FIXED_F      = 1.0e-12,   // bank at code 0 with its wiring
     parameter real UNIT_F       = 45.0e-15,  // one code step
+    parameter real BIT0_F       = UNIT_F,    // each bit's share of the bank
+    parameter real BIT1_F       = 2.0 * UNIT_F,
+    parameter real BIT2_F       = 4.0 * UNIT_F,
+    parameter real BIT3_F       = 8.0 * UNIT_F,
+    parameter real BIT4_F       = 16.0 * UNIT_F,
     parameter real OFFSET_V     = 0.0,       // comparator, at its replica input
     parameter real RELEASE_NS   = 0.35,      // clock to discharge switch open
     parameter real STROBE_NS    = 0.35,      // clock to comparator strobe
@@ -59,13 +64,25 @@ module assefil_replica #(
 
     always @(posedge release_d) released_at = $realtime;
 
+    // Bank
+    // The bits are counted in steps of UNIT_F and scaled back, so that binary
+    // weights give exactly FIXED_F + UNIT_F * code, the form in which the
+    // logic bench sets a comparator input of exactly zero.
+    function automatic real bank_capacitance(input logic [4:0] at_code);
+        real steps;
+        steps = (at_code[0] ? BIT0_F / UNIT_F : 0.0) + (at_code[1] ? BIT1_F / UNIT_F : 0.0)
+              + (at_code[2] ? BIT2_F / UNIT_F : 0.0) + (at_code[3] ? BIT3_F / UNIT_F : 0.0)
+              + (at_code[4] ? BIT4_F / UNIT_F : 0.0);
+        return FIXED_F + UNIT_F * steps;
+    endfunction
+
     // Event times lie on the 1 ps grid, so the charging time is rounded to
     // it. The difference of two absolute times would otherwise carry a
     // rounding residue that moves a code at the threshold.
     function automatic real replica_voltage(input real now, input logic [4:0] at_code);
         real tau;
         real elapsed;
-        tau     = RESISTANCE * (FIXED_F + UNIT_F * at_code) * 1.0e9;
+        tau     = RESISTANCE * bank_capacitance(at_code) * 1.0e9;
         elapsed = real'(longint'((now - released_at) * 1000.0)) / 1000.0;
         return SUPPLY_V * (1.0 - $exp(-elapsed / tau));
     endfunction

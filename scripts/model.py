@@ -39,6 +39,8 @@ SECTIONS = (1, 2, 3)
 UNITS_R1 = {1: 4, 2: 4, 3: 1}          # resistor units in R1 and R2
 SOURCE_OHM = 50.0                      # S1's R1 holds the source
 REPLICA_UNITS = 11
+BITS = 5
+CROSSING_CODES = (0, 1, 2, 4, 8, 16)   # the calibrator's crossings, code 0 and each bit
 CLOCK_NS = 1000.0 / 52.0
 THRESHOLD = 12.0 / 19.0
 REFERENCE_HZ = 1.0e6
@@ -340,11 +342,17 @@ def buffer_parameters(folder, found):
 
 
 def replica_parameters(found, unit, supply):
-    """The replica's law from its crossing times at codes 0 and 31, and the
-    offset at which the model turns where the transistors do, at the code
-    whose turning window lies nearest the search's window."""
-    crossing = take(found, "crossing_ns", 2, "calibrator.log")
-    release = sum(take(found, "release_ns", 2, "calibrator.log")) / 2
+    """The replica's law from its crossing times at code 0 and at each single
+    bit, one capacitance a bit, and the offset at which the model turns where
+    the transistors do, at the code whose turning window lies nearest the
+    search's window."""
+    crossing_codes = take(found, "crossing_code", len(CROSSING_CODES), "calibrator.log")
+    crossing_times = take(found, "crossing_ns", len(CROSSING_CODES), "calibrator.log")
+    if sorted(crossing_codes) != sorted(CROSSING_CODES):
+        raise ModelError(f"calibrator.log: crossings at codes {sorted(crossing_codes)}, "
+                         f"expected {list(CROSSING_CODES)}")
+    crossing = dict(zip(crossing_codes, crossing_times))
+    release = sum(take(found, "release_ns", 4, "calibrator.log")) / 4
     strobe = sum(take(found, "strobe_ns", 2, "calibrator.log")) / 2
     decision = sum(take(found, "decision_ns", 2, "calibrator.log")) / 2
     codes = take(found, "turning_code", 2, "calibrator.log")
@@ -352,22 +360,36 @@ def replica_parameters(found, unit, supply):
     offsets = take(found, "offset_mv", 2, "calibrator.log")
     if take(found, "turning_found", 2, "calibrator.log") != [1.0, 1.0]:
         raise ModelError("calibrator.log: a turning window lies at the end of its search")
+    if not all(code == int(code) and 0 <= code < 2 ** BITS for code in codes):
+        raise ModelError(f"calibrator.log: turning codes {codes} are not codes")
 
+    # C = t / (R ln(19/7)) for each crossing time t
     resistance = REPLICA_UNITS * unit
     logarithm = math.log(1 / (1 - THRESHOLD))
     fixed = crossing[0] * 1e-9 / logarithm / resistance
-    step = (crossing[1] - crossing[0]) * 1e-9 / logarithm / resistance / 31
-    if fixed <= 0 or step <= 0:
-        raise ModelError("calibrator.log: the replica's crossing does not grow with the code")
+    if fixed <= 0:
+        raise ModelError("calibrator.log: the replica's crossing at code 0 is not positive")
+    bits = []
+    for bit in range(BITS):
+        weight = (crossing[2 ** bit] - crossing[0]) * 1e-9 / logarithm / resistance
+        if weight <= 0:
+            raise ModelError(f"calibrator.log: the replica's crossing does not grow with bit {bit}")
+        bits.append(weight)
 
     window = CLOCK_NS + strobe - release
     nearest = min(range(2), key=lambda index: abs(windows[index] - window))
-    tau = resistance * (fixed + step * codes[nearest]) * 1e9
+    code = int(codes[nearest])
+    bank = fixed + sum(weight for bit, weight in enumerate(bits) if code >> bit & 1)
+    tau = resistance * bank * 1e9
     offset = supply * (1 - math.exp(-windows[nearest] / tau)) - THRESHOLD * supply
+
+    # UNIT_F, the mean step, is the scale in which the replica adds its bits.
     parameters = {"SUPPLY_V": supply, "RESISTANCE": resistance, "FIXED_F": fixed,
-                  "UNIT_F": step, "OFFSET_V": offset, "RELEASE_NS": release,
-                  "STROBE_NS": strobe, "DECISION_NS": decision}
-    notes = {"comparator_offset_mv": offsets[nearest], "turning_code": codes[nearest],
+                  "UNIT_F": sum(bits) / (2 ** BITS - 1),
+                  **{f"BIT{bit}_F": weight for bit, weight in enumerate(bits)},
+                  "OFFSET_V": offset, "RELEASE_NS": release, "STROBE_NS": strobe,
+                  "DECISION_NS": decision}
+    notes = {"comparator_offset_mv": offsets[nearest], "turning_code": code,
              "turning_window_ns": windows[nearest]}
     return parameters, notes
 

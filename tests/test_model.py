@@ -102,37 +102,86 @@ def test_cubic_fit_refuses_a_narrow_sweep():
 # ----------------------------------------------------------------------------
 # Replica law and offset
 # ----------------------------------------------------------------------------
-def calibrator_figures(codes, windows):
-    return {"crossing_ns": [9.5, 40.5], "release_ns": [0.36, 0.36],
-            "strobe_ns": [0.30, 0.30], "decision_ns": [0.4, 0.5],
-            "turning_code": codes, "turning_window_ns": windows,
-            "offset_mv": [-0.5, -0.2], "turning_found": [1.0, 1.0]}
+# The calibrator logs hold 9.5 ns at code 0 and 1 ns a unit, so one unit is
+# 1 ns / (R ln(19/7)). The search's window is 19.23 + 0.30 - 0.36 ns.
+LOGARITHM = math.log(19 / 7)
+RESISTANCE = 11 * 874.0
+UNIT = 1e-9 / LOGARITHM / RESISTANCE
 
 
-# One nanosecond a code, so the straight law crosses at 18.5 ns at code 9 and
-# at 19.5 ns at code 10, and the transistors turn earlier at both.
-@pytest.mark.parametrize("codes, windows", [([9.0, 10.0], [18.45, 19.25]),
-                                            ([10.0, 9.0], [19.25, 18.45])])
-def test_replica_turns_where_the_transistors_do(codes, windows):
-    parameters, notes = model.replica_parameters(calibrator_figures(codes, windows), 874.0, 1.8)
-    logarithm = math.log(19 / 7)
-    resistance = 11 * 874.0
-    assert parameters["RESISTANCE"] == pytest.approx(resistance)
-    assert parameters["FIXED_F"] == pytest.approx(9.5e-9 / logarithm / resistance)
-    assert parameters["UNIT_F"] == pytest.approx(1e-9 / logarithm / resistance)
+def calibrator(name):
+    return model.figures((CASES / name).read_text())
+
+
+def crossing_ns(parameters, code):
+    bank = parameters["FIXED_F"] + sum(parameters[f"BIT{bit}_F"] for bit in range(5)
+                                       if code >> bit & 1)
+    return RESISTANCE * bank * LOGARITHM * 1e9
+
+
+def offset_at(parameters, code, window_ns):
+    tau = crossing_ns(parameters, code) / LOGARITHM
+    return 1.8 * (1 - math.exp(-window_ns / tau)) - 1.8 * 12 / 19
+
+
+def test_replica_bits_are_binary_and_turn_where_the_transistors_do():
+    parameters, notes = model.replica_parameters(calibrator("model_calibrator.txt"), 874.0, 1.8)
+    assert parameters["RESISTANCE"] == pytest.approx(RESISTANCE)
+    assert parameters["FIXED_F"] == pytest.approx(9.5 * UNIT)
+    for bit in range(5):
+        assert parameters[f"BIT{bit}_F"] == pytest.approx(2 ** bit * UNIT)
+    assert parameters["UNIT_F"] == pytest.approx(UNIT)
     assert parameters["DECISION_NS"] == pytest.approx(0.45)
-    # the search's window, 19.23 + 0.30 - 0.36 ns, lies nearest code 10's turning
+    # the search's window, 19.17 ns, lies nearest code 10's turning at 19.25 ns
     assert notes["turning_code"] == 10
-    tau = resistance * (parameters["FIXED_F"] + 10 * parameters["UNIT_F"]) * 1e9
-    at_turning = 1.8 * (1 - math.exp(-19.25 / tau))
-    assert at_turning - 1.8 * 12 / 19 == pytest.approx(parameters["OFFSET_V"], abs=1e-12)
+    assert parameters["OFFSET_V"] == pytest.approx(offset_at(parameters, 10, 19.25), abs=1e-12)
     assert parameters["OFFSET_V"] < 0
 
 
+def test_replica_sees_a_short_bit():
+    parameters, notes = model.replica_parameters(
+        calibrator("model_calibrator_short_bit.txt"), 874.0, 1.8)
+    assert parameters["BIT4_F"] == pytest.approx(8 * UNIT)
+    assert parameters["BIT3_F"] == pytest.approx(8 * UNIT)
+    assert parameters["UNIT_F"] == pytest.approx(23 / 31 * UNIT)
+    assert notes["turning_code"] == 18
+    # code 17 crosses within the window and code 18 after it, as the search
+    # on the drawn bank finds; a straight line from codes 0 to 31 would not
+    window = 19.23 + 0.30 - 0.36
+    assert crossing_ns(parameters, 17) < window < crossing_ns(parameters, 18)
+    assert 9.5 + 17 * 23 / 31 > window
+    assert parameters["OFFSET_V"] == pytest.approx(offset_at(parameters, 18, 19.25), abs=1e-12)
+
+
+def test_replica_refuses_a_bit_that_adds_nothing():
+    found = calibrator("model_calibrator.txt")
+    found["crossing_ns"][found["crossing_code"].index(4)] = 9.5
+    with pytest.raises(model.ModelError, match="does not grow with bit 2"):
+        model.replica_parameters(found, 874.0, 1.8)
+
+
+def test_replica_refuses_a_missing_or_repeated_crossing():
+    found = calibrator("model_calibrator.txt")
+    found["crossing_code"][found["crossing_code"].index(16)] = 8.0
+    with pytest.raises(model.ModelError, match="crossings at codes"):
+        model.replica_parameters(found, 874.0, 1.8)
+    found = calibrator("model_calibrator.txt")
+    del found["crossing_code"][0], found["crossing_ns"][0]
+    with pytest.raises(model.ModelError, match="5 values of crossing_code"):
+        model.replica_parameters(found, 874.0, 1.8)
+
+
 def test_replica_refuses_a_turning_at_the_end_of_its_search():
-    found = calibrator_figures([9.0, 10.0], [18.45, 19.25])
+    found = calibrator("model_calibrator.txt")
     found["turning_found"] = [1.0, 0.0]
     with pytest.raises(model.ModelError, match="end of its search"):
+        model.replica_parameters(found, 874.0, 1.8)
+
+
+def test_replica_refuses_a_turning_code_out_of_range():
+    found = calibrator("model_calibrator.txt")
+    found["turning_code"] = [31.0, 32.0]
+    with pytest.raises(model.ModelError, match="not codes"):
         model.replica_parameters(found, 874.0, 1.8)
 
 

@@ -1,7 +1,7 @@
 Assefil calibrator bench for the model
 * ============================================================================
 * calibrator.sp
-* Replica time constant, flop window and comparator offset
+* Replica bit weights, flop window and comparator offset
 * ============================================================================
 
 .include $ROOT/netlist/calibrator.spice
@@ -10,10 +10,11 @@ Assefil calibrator bench for the model
 * Timing
 * ----------------------------------------------------------------------------
 * Two bit trials as the search makes them, on clock edges 0 to 7 after two
-* edges of discharge. The first trial, at code_history, leaves the comparator
-* and the threshold as a previous bit does. The second, at code_trial, has
-* release at edge 5 and strobe at edge 6, and window is the time between
-* these two edges, which the offset search moves.
+* edges of discharge. The first, at code_history, has release at edge 1 and
+* strobe at edge 2, and leaves the comparator and the threshold as a
+* previous bit does. The second, at code_trial, has release at edge 5 and
+* strobe at edge 6, and window is the time between these two edges, which
+* the offset search moves.
 .param period = 19.23n
 .param window = 19.23n
 .param start  = 5n
@@ -34,6 +35,7 @@ Assefil calibrator bench for the model
 * ----------------------------------------------------------------------------
 .param code_history = 0
 .param code_trial   = 0
+.param strobes      = 1
 .param history0 = {code_history - 2*floor(code_history/2)}
 .param history1 = {floor(code_history/2) - 2*floor(code_history/4)}
 .param history2 = {floor(code_history/4) - 2*floor(code_history/8)}
@@ -74,10 +76,10 @@ vcharge charge_source 0 pwl(0 0 {e0 + lag} 0 {e0 + lag + edge} {vdd}
 + {e7 + lag} {vdd} {e7 + lag + edge} 0)
 rcharge charge_source charge 200
 
-* strobe_en high after edges 1 to 2 and 5 to 6
-vstrobe strobe_source 0 pwl(0 0 {e1 + lag} 0 {e1 + lag + edge} {vdd}
-+ {e2 + lag} {vdd} {e2 + lag + edge} 0 {e5 + lag} 0 {e5 + lag + edge} {vdd}
-+ {e6 + lag} {vdd} {e6 + lag + edge} 0)
+* strobe_en high after edges 1 to 2 and 5 to 6, or held low with strobes 0
+vstrobe strobe_source 0 pwl(0 0 {e1 + lag} 0 {e1 + lag + edge} {vdd*strobes}
++ {e2 + lag} {vdd*strobes} {e2 + lag + edge} 0 {e5 + lag} 0 {e5 + lag + edge} {vdd*strobes}
++ {e6 + lag} {vdd*strobes} {e6 + lag + edge} 0)
 rstrobe strobe_source strobe_en 200
 
 * code lines change after edge 3, with the end of the first trial
@@ -115,79 +117,154 @@ ccmp cmp 0 5f
 save v(vdd) v(clk_buf) v(cmp) v(xdut.replica) v(xdut.strobe) v(xdut.release_n)
 
 * ----------------------------------------------------------------------------
-* Time constant at codes 0 and 31
+* Crossing at code 0 and at each single bit
 * ----------------------------------------------------------------------------
-* Time from release to 12/19 of the supply. The first trial is at the other
-* end of the range, so the comparator turns at the second strobe and its
-* delay is seen. The run lasts until code 31 has crossed.
-set other = ( 31 0 )
+* Time from release to 12/19 of the supply, in both trials of four runs.
+* The comparator's kickback at a strobe delays any later crossing by a few
+* tenths of a nanosecond, which is not the bank's, so each crossing is taken
+* before any strobe, and the two runs of single bits keep the comparator
+* idle. The first trial takes the slow bits, which must cross before edge 3,
+* where the code lines change. The first two runs end their second trial on
+* the other side of the turning, so the comparator turns at the second
+* strobe both ways and its delay is seen. A crossing out of place prints an
+* Error line, which stops scripts/model.py.
+set histories = ( 31 1 16 8 )
+set trials    = ( 0 31 2 4 )
+set strobing  = ( 1 1 0 0 )
 set index = 1
-foreach code 0 31
-  alterparam code_history = $other[$index]
-  alterparam code_trial = $code
+repeat 4
+  set history = $histories[$index]
+  set trial = $trials[$index]
+  alterparam code_history = $history
+  alterparam code_trial = $trial
+  alterparam strobes = $strobing[$index]
   alterparam window = 19.23n
   reset
-  tran 20p 200n 0 50p
+  tran 20p 165n 0 50p
   meas tran supply find v(vdd) at=1n
   let half = supply/2
   let level = supply*12/19
+  meas tran clock_one when v(clk_buf)=$&half rise=4
+  meas tran clock_two when v(clk_buf)=$&half rise=5
+  meas tran clock_three when v(clk_buf)=$&half rise=6
   meas tran clock_five when v(clk_buf)=$&half rise=8
   meas tran clock_six when v(clk_buf)=$&half rise=9
   meas tran release_time when v(xdut.release_n)=$&half fall=1 td=$&clock_five
-  meas tran strobe_time when v(xdut.strobe)=$&half rise=1 td=$&clock_six
-  meas tran cross_time when v(xdut.replica)=$&level rise=1 td=$&release_time
-  meas tran decision_time when v(cmp)=$&half cross=1 td=$&strobe_time
-  let crossing_ns = 1e9*(cross_time - release_time)
   let release_ns = 1e9*(release_time - clock_five)
-  let strobe_ns = 1e9*(strobe_time - clock_six)
-  let decision_ns = 1e9*(decision_time - strobe_time)
-  echo "replica at code $code"
-  echo "crossing_ns = $&crossing_ns"
+  echo "flops in run $index"
   echo "release_ns = $&release_ns"
-  echo "strobe_ns = $&strobe_ns"
-  echo "decision_ns = $&decision_ns"
-  set crossing{$code} = "$&crossing_ns"
-  set release{$code} = "$&release_ns"
-  set strobe{$code} = "$&strobe_ns"
-  set index = 2
+  set release_ns = "$&release_ns"
+
+  * first trial
+  if $history lt 31
+    meas tran release_first when v(xdut.release_n)=$&half fall=1 td=$&clock_one
+    meas tran cross_first when v(xdut.replica)=$&level rise=1 td=$&release_first
+    let crossing_ns = 1e9*(cross_first - release_first)
+    echo "replica at code $history"
+    echo "crossing_code = $history"
+    echo "crossing_ns = $&crossing_ns"
+    set crossing{$history} = "$&crossing_ns"
+    let limit = clock_three
+    if $strobing[$index] eq 1
+      let limit = clock_two
+    end
+    if cross_first gt limit
+      echo "Error: code $history crosses after a strobe or a change of code"
+    end
+  end
+
+  * second trial
+  if $strobing[$index] eq 1
+    meas tran strobe_time when v(xdut.strobe)=$&half rise=1 td=$&clock_six
+    meas tran decision_time when v(cmp)=$&half cross=1 td=$&strobe_time
+    let strobe_ns = 1e9*(strobe_time - clock_six)
+    let decision_ns = 1e9*(decision_time - strobe_time)
+    echo "comparator from code $history to code $trial"
+    echo "strobe_ns = $&strobe_ns"
+    echo "decision_ns = $&decision_ns"
+    set strobe_ns = "$&strobe_ns"
+  end
+  if $trial lt 31
+    meas tran cross_time when v(xdut.replica)=$&level rise=1 td=$&release_time
+    let crossing_ns = 1e9*(cross_time - release_time)
+    echo "replica at code $trial"
+    echo "crossing_code = $trial"
+    echo "crossing_ns = $&crossing_ns"
+    set crossing{$trial} = "$&crossing_ns"
+    if ($strobing[$index] eq 1) and (cross_time gt strobe_time)
+      echo "Error: code $trial crosses after its strobe"
+    end
+  end
+  let next = $index + 1
+  set index = "$&next"
 end
 
 * ----------------------------------------------------------------------------
-* Turning window at the two codes about the crossing
+* Turning code from the bit weights
 * ----------------------------------------------------------------------------
-* The clock period between edges 5 and 6 is searched, seven halvings from
-* 1 ns either side of the straight-line estimate, for the point where the
-* decision turns. The replica less 12/19 of the supply at the strobe there
-* is the comparator's offset as the search sees it, kickback included.
-let per_code = ($crossing31 - $crossing0)/31
-let open_ns = 19.23 + $strobe0 - $release0
-let estimate = (open_ns - $crossing0)/per_code
-set per_code = "$&per_code"
-let below = floor(estimate)
-if below lt 0
-  let below = 0
+* The search's own steps on the crossings that the weights give, each bit
+* kept where the replica crosses before the strobe. The turning lies between
+* the code kept and the next one up, whatever the weights.
+let open_ns = 19.23 + $strobe_ns - $release_ns
+set weights = ( 16 8 4 2 1 )
+set bit_crossings = ( $crossing16 $crossing8 $crossing4 $crossing2 $crossing1 )
+let kept = 0
+let kept_ns = $crossing0
+set index = 1
+repeat 5
+  let trial_ns = kept_ns + $bit_crossings[$index] - $crossing0
+  if trial_ns le open_ns
+    let kept = kept + $weights[$index]
+    let kept_ns = trial_ns
+  end
+  let next = $index + 1
+  set index = "$&next"
 end
+let below = kept
 if below gt 30
   let below = 30
 end
 let above = below + 1
+echo "estimated_code = $&kept"
 set codes = ( "$&below" "$&above" )
 
+* ----------------------------------------------------------------------------
+* Turning window at the two codes about the turning
+* ----------------------------------------------------------------------------
+* The clock period between edges 5 and 6 is searched for the point where the
+* decision turns, six halvings from 0.5 ns either side of the window that
+* the weights give at the first code, then five from 0.25 ns either side at
+* the second, moved by what the first found. The replica less 12/19 of the
+* supply at the strobe there is the comparator's offset as the search sees
+* it, kickback included.
+set halvings = ( 6 5 )
+set spans = ( 0.5e-9 0.25e-9 )
+set shift = 0
+set index = 1
 foreach code $codes
-  let expected = 1e-9*($crossing0 + $per_code*$code - $strobe0 + $release0)
-  let low = expected - 1e-9
-  let high = expected + 1e-9
+  let expected_ns = $crossing0
+  + + ($crossing1 - $crossing0)*($code - 2*floor($code/2))
+  + + ($crossing2 - $crossing0)*(floor($code/2) - 2*floor($code/4))
+  + + ($crossing4 - $crossing0)*(floor($code/4) - 2*floor($code/8))
+  + + ($crossing8 - $crossing0)*(floor($code/8) - 2*floor($code/16))
+  + + ($crossing16 - $crossing0)*(floor($code/16) - 2*floor($code/32))
+  let expected = 1e-9*(expected_ns - $strobe_ns + $release_ns)
+  let low = expected + $shift - $spans[$index]
+  let high = expected + $shift + $spans[$index]
   set expected = "$&expected"
+  set first_low = "$&low"
+  set first_high = "$&high"
   set low = "$&low"
   set high = "$&high"
   set gap_low = 0
   set gap_high = 0
-  repeat 7
+  repeat $halvings[$index]
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam code_history = $code
     alterparam code_trial = $code
     alterparam window = $middle
+    alterparam strobes = 1
     reset
     tran 20p 181n 0 50p
     meas tran supply find v(vdd) at=1n
@@ -207,14 +284,20 @@ foreach code $codes
       set gap_low = "$&gap"
     end
   end
-  let turning_ns = 1e9*($low + $high)/2 + $strobe0 - $release0
+  let turning = ($low + $high)/2
+  let turning_ns = 1e9*turning + $strobe_ns - $release_ns
   let offset_mv = ($gap_low + $gap_high)/2
-  let inside = ($low gt $expected - 0.99e-9) and ($high lt $expected + 0.99e-9)
+  let edge_room = 0.01*$spans[$index]
+  let inside = ($low gt $first_low + edge_room) and ($high lt $first_high - edge_room)
+  let moved = turning - $expected
+  set shift = "$&moved"
   echo "turning at code $code"
   echo "turning_code = $code"
   echo "turning_window_ns = $&turning_ns"
   echo "offset_mv = $&offset_mv"
   echo "turning_found = $&inside"
+  let next = $index + 1
+  set index = "$&next"
 end
 .endc
 

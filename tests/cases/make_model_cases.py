@@ -54,3 +54,40 @@ columns = []
 for response in (one, one, one, one ** 3):
     columns += [frequency, response.real, response.imag]
 write("model_section.txt", columns)
+
+
+# ----------------------------------------------------------------------------
+# Calibrator logs
+# ----------------------------------------------------------------------------
+# The calibrator deck's lines for a replica of 9.5 ns at code 0 and 1 ns a
+# unit, with release 0.36 ns and strobe 0.30 ns, so the search's window of
+# 19.17 ns lies between 18.5 and 19.5 ns. The transistors turn at 18.45 ns
+# at the lower code and at 19.25 ns at the upper one. In the second log bit 4
+# holds eight units, so the search keeps it and turns between codes 17 and 18.
+def calibrator_log(name, units, turning):
+    crossing = {code: 9.5 + sum(units[bit] for bit in range(5) if code >> bit & 1)
+                for code in (0, 1, 2, 4, 8, 16)}
+    lines = []
+    runs = ((31, 0, True), (1, 31, True), (16, 2, False), (8, 4, False))
+    for index, (history, trial, strobing) in enumerate(runs, start=1):
+        lines += [f"release_time        =  {1.4e-07 + 3.6e-10:.6e}",
+                  f"flops in run {index}", "release_ns = 0.36"]
+        if history < 31:
+            lines += [f"replica at code {history}", f"crossing_code = {history}",
+                      f"crossing_ns = {crossing[history]:.4f}"]
+        if strobing:
+            decision = 0.4 if trial == 0 else 0.5
+            lines += [f"comparator from code {history} to code {trial}", "strobe_ns = 0.30",
+                      f"decision_ns = {decision}"]
+        if trial < 31:
+            lines += [f"replica at code {trial}", f"crossing_code = {trial}",
+                      f"crossing_ns = {crossing[trial]:.4f}"]
+    lines.append(f"estimated_code = {turning}")
+    for code, window, offset in ((turning, 18.45, -0.5), (turning + 1, 19.25, -0.2)):
+        lines += [f"turning at code {code}", f"turning_code = {code}",
+                  f"turning_window_ns = {window}", f"offset_mv = {offset}", "turning_found = 1"]
+    (HERE / name).write_text(HEADER + "\n".join(lines) + "\n")
+
+
+calibrator_log("model_calibrator.txt", (1, 2, 4, 8, 16), 9)
+calibrator_log("model_calibrator_short_bit.txt", (1, 2, 4, 8, 8), 17)
