@@ -632,11 +632,17 @@ range and switch rows are missed there as at the sign-off corners.
 7. Real-number model
 ====================
 
+7.1 Equations
+-------------
+
 The model is SystemVerilog with real numbers, run in Icarus Verilog. Each
 side of each section is rtl/assefil_section.sv, a second-order state-space
 update at a fixed step of 1/64 of the 52 MHz clock (0.30 ns) by the
-trapezoidal rule. Its f0 and Q follow from R1, R2, the bank capacitances C1 and C2 at the code, the
-follower's gain K, its Rout and its input capacitance, with
+trapezoidal rule, prewarped so that each section's pole frequency is
+exact. Each section registers its output, so the order in which the
+sections update does not matter. Its f0 and Q follow from R1, R2, the bank
+capacitances C1 and C2 at the code, the follower's gain K, its Rout and
+its input capacitance, with
 
   w0 = 1 / sqrt(R1 R2 C1 C2 + (R1 + R2) C2 Rout C1)
 
@@ -645,20 +651,30 @@ follower's gain K, its Rout and its input capacitance, with
 Each follower (rtl/assefil_buffer.sv) is K x - a3 x^3 about its operating
 point, since the even terms cancel between the halves. The replica
 (rtl/assefil_replica.sv) charges its RC against 12/19 of the supply
-between the release and strobe flops' delays, and its comparator carries
-an offset. The real rtl/cal_sar.sv runs the search in the model
-(rtl/assefil_model.sv), and the model's cutoff is bisected on the
-amplitude of sines through the model's time-domain response.
+between the release and strobe flops' delays, with a capacitance of its
+own for each bit, and its comparator carries an offset. The real
+rtl/cal_sar.sv runs the search in the model (rtl/assefil_model.sv), and
+the model's cutoff is bisected on the amplitude of sines through the
+model's time-domain response.
+
+7.2 Agreement with the transistors
+----------------------------------
 
 The command bench ``model`` (scripts/model.py) takes every parameter from
 block simulations at the same corner in the same run, with the extracted
 core_q193. The cascade's AC response at codes 0, 8, 16 and 31 gives C1
 and C2 of each section, between which they follow the code linearly. The
 buffers' AC and DC runs give K, Rout, the input capacitance and a3, and
-the calibrator's transient runs give the replica's time constant at codes
-0 and 31, the flops' delays and the comparator's offset. The same bench
-then runs the transistor calibration of section 5. The specification
-holds the two cutoffs within 5%. The table below is from the ``signoff run signoff/assefil.toml`` of the final CI run, with the extracted core_q193 in both the blocks' runs and the transistor calibration.
+the calibrator's transient runs give the replica's crossing at code 0 and
+at each single bit, taken before any strobe so that the comparator's
+kickback does not enter it, and so each bit's capacitance, the flops'
+delays and the comparator's offset. The
+same bench then runs the transistor calibration of section 5. The
+specification holds the two cutoffs within 5%. The table below is from
+the bench's run at the five sign-off corners in ``make im3sweep`` on the
+day of the records, with the extracted core_q193 in both the blocks' runs
+and the transistor calibration. The final CI run's figures are in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -672,41 +688,158 @@ holds the two cutoffs within 5%. The table below is from the ``signoff run signo
      - Error (%)
    * - tt
      - 9
-     - 76.64
+     - 77.11
      - 9
      - 77.17
-     - 0.68
+     - 0.08
    * - slow_cold
      - 20
-     - 75.50
+     - 75.99
      - 20
      - 75.25
-     - 0.33
+     - 0.98
    * - slow_hot
      - 3
-     - 75.76
+     - 76.17
      - 3
      - 76.73
-     - 1.26
+     - 0.72
    * - fast_cold
      - 19
-     - 78.51
+     - 79.04
      - 19
      - 79.37
-     - 1.08
+     - 0.42
    * - sf_cold
      - 19
-     - 74.27
+     - 74.78
      - 19
      - 75.19
-     - 1.23
+     - 0.55
 
-In the same run the model's calibration and cutoff took 9.7 to 11.1
-CPU-seconds at each corner, and the transistor calibration 148 to 183, so
-the model ran 13.8 to 17.0 times faster. The blocks' own simulations for
-the parameters are not counted in either figure.
-The records of IM3 across the band and of the image after a
-zero-order-hold DAC, which are to run on the model, are not built yet.
+In the same run the model's calibration and cutoff took 1.8 to 2.4
+CPU-seconds at each corner, and the transistor calibration 106 to 131, so
+the model ran 46 to 75 times faster. The blocks' own simulations for the
+parameters, 62 to 94 CPU-seconds, are counted in neither figure.
+
+The bench was also run once at the eleven crossings of bench/crossings.toml
+outside CI, with ``signoff sim bench/crossings.toml model`` on the day of
+the records below. The model chose the transistors' code at every one,
+codes 3 to 19, and its cutoff lay within 0.24 to 1.25% of theirs, the
+worst at ff, 1.62 V, 85 C with passives high.
+
+7.3 IM3 across the band
+-----------------------
+
+``make im3sweep`` runs the bench model at the five sign-off corners for
+the model's parameters, then applies two tones 1 MHz apart, 0.25 Vpp
+differential each, to the model at each corner, with the lower tone from 2
+to 59 MHz. The same make run also runs the transistors' two-tone bench at
+19 and 20 MHz. The record is doc/records/im3sweep.csv, with its command
+and date, and every figure in it comes from the model.
+
+.. image:: plots/im3sweep.png
+
+IM3 rises with the tones' frequency at every corner, as the signal at S3's
+peak grows. The worst figure on the model is -45.1 dBc at sf_cold with
+tones at 55 to 57 MHz, just inside the specification's -45 dBc, which the
+specification states at 19 and 20 MHz on transistors only. The table
+below compares the model with the transistors at 19 and 20 MHz in the
+same make run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 26 26 26
+
+   * - Corner
+     - Code
+     - Model at 19 and 20 MHz (dBc)
+     - Transistors at 19 and 20 MHz (dBc)
+     - Model, worst across the band (dBc)
+   * - tt
+     - 9
+     - -77.7
+     - -70.1
+     - -73.2
+   * - slow_cold
+     - 20
+     - -62.0
+     - -58.3
+     - -58.0
+   * - slow_hot
+     - 3
+     - -71.2
+     - -64.9
+     - -66.0
+   * - fast_cold
+     - 19
+     - -82.7
+     - -74.2
+     - -78.3
+   * - sf_cold
+     - 19
+     - -48.4
+     - -48.7
+     - -45.1
+
+Each follower's cubic term is fitted to its DC transfer, so the model
+leaves out distortion that grows with frequency. It reads 3.7 to 8.5 dB
+better than the transistors at four corners and agrees at sf_cold, where
+the followers' headroom sets the distortion. The transistors at sf_cold
+near 60 MHz were not run, and may lie above -45 dBc.
+
+7.4 Image after the DAC
+-----------------------
+
+``make image`` runs the bench model at the five sign-off corners, then
+holds six tones at 10 to 60 MHz, 0.1 Vpp differential each, at 208 MS/s
+and applies the held signal to the model at each corner. The record is
+doc/records/image.csv, with the spectrum in doc/records/image_spectrum.csv.
+The image figure is the filter's gain at 10 MHz over its gain at 148 MHz,
+each read as output over held input in the same bin. The table below
+gives it beside the transistors' AC figure from the same make run's
+transistor calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 22 22 26
+
+   * - Corner
+     - Code
+     - Image, model (dB)
+     - Image, transistors AC (dB)
+     - Image at the output against 60 MHz (dBc)
+   * - tt
+     - 9
+     - 29.02
+     - 28.18
+     - -36.50
+   * - slow_cold
+     - 20
+     - 29.31
+     - 28.53
+     - -36.54
+   * - slow_hot
+     - 3
+     - 30.77
+     - 29.47
+     - -38.42
+   * - fast_cold
+     - 19
+     - 27.31
+     - 26.55
+     - -34.76
+   * - sf_cold
+     - 19
+     - 28.96
+     - 27.88
+     - -35.90
+
+The model reads 0.8 to 1.3 dB more attenuation than the transistors, and
+every corner meets the specification's 20 dB. The first image at the
+output is 34.8 dB or more below its tone, with the hold's sinc included.
+
+.. image:: plots/image.png
 
 8. Calibration logic
 ====================
@@ -848,9 +981,15 @@ catches each in CI.
      - logic_bench
      - assefil.toml
 
-The open items are these. ``make im3sweep`` and ``make image``, the
-records on the model, are not built. The project's own rows on the
-centred cutoff, each section's Q, the sections' trim range and the C1
-switch resistance are missed after the attempts that the pending list
-records. The stretch goals on IM3 and noise are missed. Whether the bit-4
-fault also moves the model's code was not run.
+The bench model was also run once at tt under the bit-4 fault, outside
+CI. The model chose code 18 and 61.0 MHz against the transistors' code 17
+and 62.7 MHz, so the fault moves the model's figures with the circuit's.
+
+The open items are these, each in the pending list with its figures. The
+project's own row on the centred cutoff is missed after three attempts.
+S3's Q is missed after three attempts. S1's and S2's Q are missed, and
+one attempt holds both at the five corners on the section bench but waits
+for the replica's law to be fitted again, since it moves the filter's
+cutoff by up to 11.5% at code 31. The C1 switch resistance is missed
+after three attempts. The sections' trim range is missed, with no attempt
+of its own yet. The stretch goals on IM3 and noise are missed.

@@ -347,4 +347,12 @@ comparator's turning window on a straight line between the crossings at
 codes 0 and 31, found no turning within 1 ns of it, and the bench stopped
 without a figure. The transistors chose code 17 there. A straight line
 through the two ends cannot hold a bit whose weight is wrong, so the
-replica law of the model now takes one weight for each bit.
+calibrator deck now measures the replica's crossing at code 0 and at each
+single bit, and the model's replica takes one capacitance for each bit.
+Each crossing is taken before any strobe, because the comparator's
+kickback at a strobe delays a later crossing by 0.35 to 0.5 ns at
+slow_hot. Under the same fault at tt the model then chose code 18 and
+61.0 MHz against the transistors' 17 and 62.7 MHz, an error of 2.8%. In
+the calibrator deck code 18's turning window lies 17 ps inside the
+search's window, and the whole-circuit calibration drops it for a reason
+that the deck does not hold.

@@ -465,21 +465,15 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="records.py")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("im3sweep", help="IM3 of two tones across the band")
-    command.add_argument("--blocks", required=True)
-    command.add_argument("--twotone", required=True)
-    command.add_argument("--work", required=True)
-    command.add_argument("--csv", required=True)
-    command.add_argument("--plot", required=True)
-    command.add_argument("--jobs", type=int, default=5)
-
-    command = commands.add_parser("image", help="image after a 208 MS/s hold")
-    command.add_argument("--blocks", required=True)
-    command.add_argument("--work", required=True)
-    command.add_argument("--csv", required=True)
-    command.add_argument("--spectrum", required=True)
-    command.add_argument("--plot", required=True)
-    command.add_argument("--jobs", type=int, default=5)
+    files = {"im3sweep": ("--blocks", "--twotone", "--work", "--csv", "--plot"),
+             "image": ("--blocks", "--work", "--csv", "--spectrum", "--plot")}
+    helps = {"im3sweep": "IM3 of two tones across the band",
+             "image": "image after a 208 MS/s hold"}
+    for name, options in files.items():
+        command = commands.add_parser(name, help=helps[name])
+        for option in options:
+            command.add_argument(option, required=True)
+        command.add_argument("--jobs", type=int, default=5)
 
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:

@@ -149,6 +149,21 @@ by LVS, and the planted short of the replica's fixed capacitor by the
 replica range row. Every missed or open row stands in signoff/pending
 with its reason.
 
+The model's records are in doc/records, each with its command and date,
+and their plots in doc/plots. Every figure in them comes from the
+real-number model, with its parameters from the bench model at each
+sign-off corner in the same make run. The table below gives their worst
+figures.
+
+| Record | Figure | Worst on the model | Corner |
+|---|---|---|---|
+| `make im3sweep` | IM3 of two tones 1 MHz apart, 0.25 Vpp each, up to 60 MHz | -45.1 dBc at 55 to 57 MHz | sf_cold |
+| `make image` | image attenuation at 148 MHz after a 208 MS/s hold | 27.3 dB (transistors' AC 26.55 dB) | fast_cold |
+
+The model's IM3 comes from each follower's DC transfer and reads 3.7 to
+8.5 dB better than the transistors at 19 and 20 MHz at four corners, and
+the same at sf_cold. The datasheet's section 7 has each corner.
+
 ## 5 Run times
 
 The whole of `.ci/run` took 1702 s on a clean clone with an empty HOME on
