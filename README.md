@@ -117,7 +117,7 @@ plots.
 | Power while filtering | at most 24 mW | 21.5 mW | tt | met |
 | Loop unity-gain frequency | at least 1 GHz | 1.08 GHz | slow_hot | met |
 | Loop phase margin | at least 45 deg | 72.4 deg | fast_cold | met |
-| Model against transistors, calibrated cutoff | at most 5% | 1.26% (same code at every corner) | slow_hot | met |
+| Model against transistors, calibrated cutoff | at most 5% | 0.98% (same code at every corner) | slow_cold | met |
 | Logic bench failures | 0 | 0 of 17 cases | tt | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | tt | met |
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 4.989 ns | fast | met |
@@ -166,14 +166,17 @@ the same at sf_cold. The datasheet's section 7 has each corner.
 
 ## 5 Run times
 
-The whole of `.ci/run` took 1702 s on a clean clone with an empty HOME on
-this machine's 8 cores, inside CI's 30 minutes with little to spare.
-Within it, the spec check of `signoff run signoff/assefil.toml` took
-1166 s and its planted faults 470 s, and `signoff run signoff/core.toml`
-about a minute and a half. Each ngspice run uses one thread. The
-calibration runs with the extracted cell dominate: five corners and
-twenty mismatch samples, and the model bench's own transistor calibration
-at each corner. In that bench the model's calibration and cutoff took
-about 10 CPU-seconds a corner against 148 to 183 for the transistor
-calibration, 14 to 17 times faster. The OpenROAD flow of cal_sar takes
-about a minute.
+The whole of `.ci/run` took 2017 s on a clean clone with an empty HOME on
+this machine's 8 cores. That is over CI's 30 minutes. The previous tree,
+with the same benches less the model's changes, took 1702 s here and
+1231 s in the landing CI. Within this run the spec check of `signoff run
+signoff/assefil.toml` took 1503 s and its planted faults 453 s, and
+`signoff run signoff/core.toml` about a minute and a half. Each ngspice
+run uses one thread. The calibration runs with the extracted cell
+dominate: five corners and twenty mismatch samples, the two-tone runs,
+and the model bench's own transistor calibration at each corner. With
+eight runs at once each run's CPU time was about 1.7 times what the same
+bench took in the `make im3sweep` run, which ran five at once. In that bench the model's calibration
+and cutoff took 1.9 to 3.2 CPU-seconds a corner against 183 to 225 for
+the transistor calibration, 56 to 101 times faster. The OpenROAD flow of
+cal_sar takes about a minute and a half.
