@@ -835,9 +835,10 @@ transistor calibration.
      - 27.88
      - -35.90
 
-The model reads 0.8 to 1.3 dB more attenuation than the transistors, and
+The model reads 0.76 to 1.30 dB more attenuation than the transistors, and
 every corner meets the specification's 20 dB. The first image at the
-output is 34.8 dB or more below its tone, with the hold's sinc included.
+output is 34.76 dB or more below its tone (fast_cold), with the hold's sinc
+included.
 
 .. image:: plots/image.png
 
