@@ -153,8 +153,79 @@ The filter's cutoff at tt moved by 1.0%, 8.2% and 11.5% at codes 0, 16 and
 replica bank resized before the banks can change. S2's step overshoot
 rose from 9.1% to 13.7% at tt, and the S1 and S2 C1 switches' Ron C from
 4.77% and 4.56% to 5.46% and 6.83% at slow_hot. The trim range moved from
--17.3% to -16.5% at sf_cold. This was not taken into the product yet, so
-the rows stay open.
+-17.3% to -16.5% at sf_cold. The banks were taken into the product once
+the replica had been fitted again (note 1.10.2).
+
+1.10.2 The replica fitted to the faster C1 banks
+------------------------------------------------
+
+The banks of note 1.10.1 went into the filter with the sizes of its table,
+and the replica's law was fitted again (make replicafit) on the filter
+with the extracted S3 at the sixteen corners and crossings. The fit gave
+alpha -0.21 and beta 1.355, with a worst error of 5.51% when each point's
+code is moved 0.2 step either way. The calibrated codes now run 4 to 26,
+against 4 to 20 before.
+
+The replica was sized from the law and then corrected once from the
+replica bench. The first sizes crossed up to 0.19 step above the law's
+codes at the cold corners, and the final ones cross within 0.03 step of
+them at all sixteen points. The discharge nfets scale with the unit's
+area. The table below gives the replica's sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - CF side (um)
+     - 23.896
+     - 24.003
+   * - CU side (um)
+     - 6.083
+     - 5.226
+   * - Discharge nfet width a unit (um)
+     - 0.58
+     - 0.43
+
+The table below gives the results at the five sign-off corners with the
+extracted S3, from single ``signoff sim signoff/assefil.toml`` runs of the
+section, calibration and loop benches and of the calibration bench over
+ten mismatch samples at tt and slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Range over the five corners
+   * - S1's Q at codes 0 and 31
+     - 0.510 to 0.529
+   * - S2's Q at codes 0 and 31
+     - 0.683 to 0.737
+   * - Calibrated cutoff
+     - 71.87 to 77.10 MHz
+   * - Calibrated cutoff over ten mismatch samples at tt and slow_hot
+     - 71.89 to 75.84 MHz
+   * - Droop at 60 MHz
+     - -1.16 to -0.24 dB
+   * - Image attenuation at 148 MHz
+     - 30.7 to 33.1 dB
+   * - Lowest loop crossing
+     - 1.08 GHz, S3 at slow_hot
+   * - IM3 at sf_cold
+     - -48.2 dBc
+
+Both Q rows and cutoff_centred are now met at the five corners. The three
+crossings at 1.98 V with passives high, where cutoff_centred was missed,
+read 76.8 to 77.9 MHz. The passband changed shape. With S2's Q raised to
+its nominal value and S3's still low, the response at 60 MHz stands up to
+1.16 dB above its 1 MHz gain at fast_cold, against 0.02 dB before, and
+S2's step overshoot rose to 11.1 to 13.7%. The droop row
+bounds a fall only, and no row bounds this peak. The C1 switches' Ron C
+at slow_hot is 5.46% in S1 and 6.83% in S2, and switch_rc stays open on
+S3's 12.3%. The two replica faults were moved to the new sheet. Under the
+short bit 4 the calibration at tt chose code 21 and 62.2 MHz, and with CF
+shorted the replica crosses at code 33.2.
 
 1.11 The S3 input pair sets S3's C2
 -----------------------------------
