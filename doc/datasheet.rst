@@ -510,13 +510,14 @@ against 20 nV/rtHz.
 ``make crossings`` runs every bench once, outside CI, at the crossings of
 the specification's ranges below, from bench/crossings.toml, which
 includes signoff/assefil.toml (S3 extracted) and adds these corners. The
-command was ``make crossings JOBS=8``
+command was ``make crossings JOBS=6``
 (``signoff sim bench/crossings.toml section switch replica headroom
-calibration twotone loop --corner ... --samples 0``), and the figures
-below are from that run. sf_cold, the crossing that failed worst on the
-first filter, is a sign-off corner (section 5). The first seven crossings
-are the ends of the ranges, and the last five are passives against
-transistors between them, added when the replica's law was reviewed.
+calibration twotone loop --corner ... --samples 0``) on the banks of
+section 3, and the figures below are from that run. sf_cold, the crossing
+that failed worst on the first filter, is a sign-off corner (section 5).
+The first six crossings are the ends of the ranges, and the last five are
+passives against transistors between them, added when the replica's law
+was reviewed.
 
 .. list-table::
    :header-rows: 1
@@ -532,102 +533,104 @@ transistors between them, added when the replica's law was reviewed.
      - Headroom (mV)
    * - sf_hot
      - sf, 1.62 V, 85 C, high
-     - 3
-     - 74.66
-     - 0.09
+     - 4
+     - 72.96
+     - 0.02
      - -62.4
      - 1.13
      - 278
    * - fs_cold
      - fs, 1.62 V, -40 C, low
-     - 19
-     - 77.55
-     - -0.02
-     - -61.8
+     - 26
+     - 73.56
+     - -0.84
+     - -61.4
      - 1.34
      - 161
    * - fs_hot
      - fs, 1.62 V, 85 C, high
-     - 3
-     - 75.72
-     - -0.17
-     - -66.3
+     - 4
+     - 73.89
+     - -0.28
+     - -66.4
      - 1.09
      - 216
    * - ff_hot_low_supply
      - ff, 1.62 V, 85 C, high
-     - 3
-     - 73.33
-     - 0.38
-     - -68.3
+     - 4
+     - 71.77
+     - 0.32
+     - -68.4
      - 1.13
      - 278
    * - ff_cold_low_supply
      - ff, 1.62 V, -40 C, low
-     - 19
-     - 75.43
-     - 0.41
-     - -62.5
+     - 26
+     - 72.09
+     - -0.30
+     - -61.9
      - 1.40
      - 217
    * - ss_hot_high_supply
      - ss, 1.98 V, 85 C, high
-     - 3
-     - 79.97
-     - -0.88
-     - -69.6
+     - 4
+     - 77.91
+     - -1.09
+     - -69.7
      - 1.10
      - 240
    * - ss_cold_high_supply_high_passives
      - ss, 1.98 V, -40 C, high
-     - 4
-     - 79.58
-     - -0.45
+     - 6
+     - 77.88
+     - -0.82
      - -65.8
      - 1.39
      - 198
    * - ss_minus20_high_supply_high_passives
      - ss, 1.98 V, -20 C, high
-     - 4
-     - 79.09
-     - -0.48
+     - 6
+     - 77.36
+     - -0.85
      - -66.8
      - 1.33
      - 207
    * - ss_0_high_supply_high_passives
      - ss, 1.98 V, 0 C, high
-     - 4
-     - 78.52
-     - -0.49
-     - -67.6
+     - 6
+     - 76.76
+     - -0.87
+     - -67.7
      - 1.28
      - 215
    * - ss_hot_high_supply_typical_passives
      - ss, 1.98 V, 85 C, typical
-     - 9
-     - 77.24
-     - -0.53
-     - -70.5
+     - 12
+     - 75.37
+     - -1.24
+     - -70.4
      - 1.10
      - 240
    * - ff_hot_low_supply_low_passives
      - ff, 1.62 V, 85 C, low
-     - 17
-     - 74.95
-     - 0.17
-     - -69.9
+     - 23
+     - 72.28
+     - -0.60
+     - -69.4
      - 1.12
      - 278
 
 Every binding row holds at every crossing: image attenuation at least
-27.4 dB, noise at most 29.5 nV/rtHz, 23 cycles to done, phase margin at
-least 72.5 degrees, replica crossing 3.69 to 19.4 and output common mode
-0.858 to 0.928 V. The own row cutoff_centred is missed at the three ss,
-1.98 V points with passives high at -40, -20 and 85 C (79.09 to
-79.97 MHz), which the pending list records. Power reads 24.08 mW at ss,
-1.98 V and 85 C with typical passives, where the specification's power
-row, stated at typical and 1.8 V, does not apply. The sections' Q, trim
-range and switch rows are missed there as at the sign-off corners.
+29.8 dB, noise at most 29.6 nV/rtHz, 23 cycles to done, phase margin at
+least 72.5 degrees, replica crossing 4.80 to 26.32 and output common mode
+0.858 to 0.928 V. The own row cutoff_centred holds at every crossing
+(71.77 to 77.91 MHz). S2's Q leaves its own row at the five ss points at
+1.98 V, where it reads 0.746 to 0.767 against at most 0.7423, and S1's
+reads 0.4923 at ff, 1.62 V and 85 C, just inside its row. The pending
+list records the S2 case. Power reads 24.08 mW at ss, 1.98 V and 85 C,
+where the specification's power row, stated at typical and 1.8 V, does not
+apply. The sections' trim range, S3's Q and the switch rows are missed
+there as at the sign-off corners.
 
 7. Real-number model
 ====================

@@ -277,6 +277,58 @@ reads the transmission gate's node), with the loop at 1.19 GHz. Its
 junctions put 0.27 to 0.35 pF from x to vss in S3, and S3's Q fell from
 1.15 to 1.84 to 0.99 to 1.34 over four corners, so it was not taken.
 
+1.15 Sections' trim range against 75 MHz
+----------------------------------------
+
+The own row section_trim_range asks that 75 MHz lie between each
+section's f0 at codes 31 and 0. With S3's Q at 1.11 to 1.25 and, on the
+4.5% banks, S2's at 0.54 to 0.64, the cascade's cutoff lies well below the
+sections' f0. At fast_cold and code 19, S1 and S2 sat 37% and 45% above
+75 MHz and S3 16% above. f0 falls more slowly than 1/C over the code
+(2.08, 2.00 and 1.86 to 1 at fast_cold against 2.395 in C), because the
+followers' input and the wiring do not step. From code 19 to 31 the
+banks lowered S1 and S2 by only 1.25, so they stopped at 82 and 88 MHz
+at the cold corners. An ideal-biquad reading of the cascade puts the
+sections at about 1.5 times 75 MHz for a 75 MHz cutoff with S2 at 0.6,
+about 1.3 times with S2 at 0.707, and at 75 MHz only with S3 at 1.932.
+
+Three attempts were made in a copy on the S1 and S2 banks of the 4.5%
+law, with the extracted S3 unchanged and each switch grown with its unit.
+The table below gives the least trim margin of the section bench at
+fast_cold, sf_cold and slow_hot, and the code at which the filter reaches
+75 MHz at fast_cold and slow_hot on the code sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Banks
+     - Trim margin
+     - Codes at 75 MHz
+     - Cost
+   * - 4.5% a code, before
+     - -17.4%
+     - 21.4 and 3.4
+     - none
+   * - 9% a code, C at code 19 held
+     - -4.0%
+     - 20.9 and 5.5
+     - S1's Q at code 0 rises to 0.666
+   * - 4.5% a code, S1 1.17 and S2 1.28 times larger
+     - +5.0%
+     - 15.4 and 0.5
+     - no room below slow_hot's code for the replica
+   * - S1 C1 12% and C2 6%, S2 9%, C at code 19 1.05 and 1.07 times larger
+     - +3.5%
+     - 19.6 and 4.0
+     - S2's Q 0.60 to 0.69, loops 1.16 and 1.14 GHz at code 31
+
+The last set met the row at the five sign-off corners (least +3.2% at
+slow_cold) and at the eleven crossings (least +3.9% at fs_cold), but took
+S2's Q out of its row and moved the cutoff by up to 7.3% a code at
+slow_hot, against 6.4%. None of the three was taken in. With the banks
+of note 1.10.2 the row reads -16.5% at fast_cold, where the calibrated
+code is now 25.
+
 2. Benches and logic
 ====================
 

@@ -87,9 +87,9 @@ prints. signoff/assefil.toml holds the specification's rows and the
 project's own, at the four locked corners and sf_cold, with core_q193 from
 its layout, extracted with capacitance only. signoff/core.toml judges the
 drawn cell alone (DRC, LVS and its loop). Today the verdict of
-assefil.toml is OPEN, because the project's own rows on the centred
-cutoff, each section's Q, its trim range and the C1 switch resistance are
-missed, and the stretch goals with them.
+assefil.toml is OPEN, because the project's own rows on S3's Q, the
+sections' trim range and the C1 switch resistance are missed, each after
+three recorded attempts, and the stretch goals with them.
 
 ## 4 Results
 
