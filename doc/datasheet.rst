@@ -124,10 +124,11 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
        (4.5 mA) in three devices
    * - capbank_s1c1 to capbank_s3c2
      - xschem
-     - One sheet a bank with bus-named units. C(code) = C(0) (1 + 0.045
+     - One sheet a bank with bus-named units. C(code) = C(0) (1 + s
        code), counting off plates, switch parasitics and, for C2, the
-       follower's input. C1 banks switch through lvt transmission gates
-       with bodies on the output side, C2 banks at their grounded end
+       follower's input, with the step s in the table below. C1 banks
+       switch through lvt transmission gates with bodies on the output
+       side, C2 banks at their grounded end
    * - capbank_replica
      - xschem
      - Fixed MIM and five binary-weighted units on the fitted law
@@ -160,37 +161,43 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
      - SystemVerilog
      - Search from rst_n to done, four cycles a bit
 
-The sections use the resistor units below. One unit is res_high_po of
-2 um by 4.15 um, 874 Ohm at tt. The follower's input capacitance is a
-share of each C2 that does not scale with the code, and S3's C2 at code 0
-is that input alone (313 to 378 fF over the corners).
+The sections use the resistor units and bank steps below. One unit is
+res_high_po of 2 um by 4.15 um, 874 Ohm at tt. The follower's input
+capacitance is a share of each C2 that does not scale with the code, and
+S3's C2 at code 0 is that input alone (313 to 378 fF over the corners).
+S1's and S2's C1 banks step faster than their C2 banks, which holds their
+Q over the code against the followers' input (section 5.3).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 14 14 22 22
+   :widths: 12 10 10 10 22 16 20
 
    * - Section
      - Q wanted
      - R1 (units)
      - R2 (units)
+     - C1 and C2 step a code
      - Buffer tail (mA)
      - Rout at tt (Ohm)
    * - S1
      - 0.518
      - 4
      - 4
+     - 6.05% and 3.6%
      - 1.0
      - 115
    * - S2
      - 0.707
      - 4
      - 4
+     - 5.87% and 3.37%
      - 1.0
      - 115
    * - S3
      - 1.932
      - 1
      - 1
+     - 4.5% and 4.5%
      - 4.5
      - 26
 
@@ -246,26 +253,26 @@ supply the decision does not depend on VDD. The search takes 23 cycles of
 the 52 MHz clock from the release of rst_n to done, and the code then
 stays fixed.
 
-The filter's banks all step 4.5% of their code-0 value, but the
-followers' input capacitance and gain error make the filter's cutoff fall
-faster with the code than 1/C, and their share does not follow the R and
-MIM corners. The replica's law is therefore fitted to the filter. ``make
+The followers' input capacitance and gain error make the filter's
+cutoff fall faster with the code than the banks' capacitance alone would,
+and their share does not follow the R and MIM corners. The replica's law is therefore fitted to the filter. ``make
 replicafit`` runs the code sweep (cutoff at every code) and the replica
 bench at the five sign-off corners and the twelve other crossings of
 section 6, with core_q193 extracted, and scripts/replica_fit.py finds the
 law m' = alpha + beta m of the replica's crossing code m that keeps the
 calibrated cutoff nearest 75 MHz at every point, with each point's code
 moved 0.2 step either way for offsets. The fit on the extracted filter
-gave alpha 0.73 and beta 0.72, with a worst error of 6.6%. The replica's
-unit is 1.39 times the area that the banks' law would give and its fixed
-part 14.9 of its steps. Sized by simulation, it crosses at codes 9.91,
-19.68 and 3.86 at tt, slow_cold and slow_hot, against 9.90, 19.68 and
-3.90 from the fit. Any change to a section, a buffer, a bank or the drawn
+gave alpha -0.21 and beta 1.355, with a worst error of 5.51%. The
+replica's fixed part is 20.4 of its steps. Sized by simulation, it crosses
+at codes 13.18, 26.46 and 5.04 at tt, slow_cold and slow_hot, against
+13.21, 26.45 and 5.02 from the fit, and within 0.03 step of the fit at all
+sixteen points. Any change to a section, a buffer, a bank or the drawn
 cell needs the fit again.
 
 The plot below shows the filter's cutoff at every code at tt and at the
-two slow corners, with the code that the calibration chose, from ``make
-codesweep`` and the ``signoff run`` of section 5 (extracted core_q193).
+two slow corners, with the code that the calibration chose, from the
+code sweep of the last ``make replicafit`` and the ``signoff run`` of
+section 5 (extracted core_q193).
 
 .. image:: plots/codes.png
 
@@ -302,54 +309,58 @@ analysis.
      - Output CM (V)
      - Cycles
    * - tt
-     - 9
-     - 77.17
-     - 28.2
-     - -0.12
+     - 13
+     - 74.19
+     - 32.3
+     - -0.68
      - -1.07
-     - 24.7
+     - 24.9
      - 0.902
      - 23
    * - slow_cold
-     - 20
-     - 75.25
-     - 28.5
-     - 0.16
+     - 26
+     - 73.59
+     - 32.6
+     - -0.81
      - -1.14
-     - 20.0
+     - 20.1
      - 0.867
      - 23
    * - slow_hot
-     - 3
-     - 76.73
-     - 29.5
-     - -0.37
+     - 5
+     - 72.54
+     - 33.0
+     - -0.26
      - -1.09
-     - 29.2
+     - 29.3
      - 0.891
      - 23
    * - fast_cold
-     - 19
-     - 79.37
-     - 26.5
-     - -0.02
+     - 25
+     - 77.10
+     - 30.7
+     - -1.16
      - -1.22
      - 20.1
      - 0.914
      - 23
    * - sf_cold
-     - 19
-     - 75.19
-     - 27.9
-     - 0.43
+     - 26
+     - 71.87
+     - 33.1
+     - -0.24
      - -1.39
      - 20.2
      - 0.858
      - 23
 
-Over ten mismatch samples at tt the calibrated cutoff lay between 73.87
-and 77.38 MHz, and over ten at slow_hot, where the code is lowest and one
-step largest, between 71.51 and 76.98 MHz. The comparator's input offset
+A negative droop is a rise at 60 MHz above the 1 MHz gain. The passband
+stands up to 1.16 dB high at 60 MHz at fast_cold, with S1 and S2 at their
+full Q and S3's low (section 5.3).
+
+Over ten mismatch samples at tt the calibrated cutoff lay between 73.49
+and 75.84 MHz, and over ten at slow_hot, where the code is lowest and one
+step largest, between 71.89 and 74.96 MHz. The comparator's input offset
 over ten samples at tt was -5.55 to +1.62 mV.
 
 .. image:: plots/response.png
@@ -377,40 +388,40 @@ input device and tail at the operating point.
      - Headroom (mV)
      - Replica crossing
    * - tt
-     - -70.1
+     - -69.8
      - 21.53
      - 1.23
      - 73.0
      - 242
-     - 9.91
+     - 13.18
    * - slow_cold
-     - -58.3
-     - 18.27
+     - -57.9
+     - 18.26
      - 1.36
      - 73.5
      - 164
-     - 19.68
+     - 26.46
    * - slow_hot
      - -64.9
      - 19.51
      - 1.08
      - 73.8
      - 218
-     - 3.86
+     - 5.04
    * - fast_cold
-     - -74.2
+     - -73.8
      - 23.27
      - 1.45
      - 72.4
      - 255
-     - 19.21
+     - 25.82
    * - sf_cold
-     - -48.7
-     - 18.96
+     - -48.2
+     - 18.95
      - 1.43
      - 73.0
      - 174
-     - 19.59
+     - 26.32
 
 The lowest loop crossing is the S3 follower's at slow_hot with the
 extracted cell, 8% above the specification's 1 GHz.
@@ -434,13 +445,13 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - Status
    * - Calibrated cutoff within 5% (cutoff_centred)
      - 71.25 to 78.75 MHz
-     - 79.37 MHz
-     - fast_cold
-     - missed
+     - 71.87 MHz
+     - sf_cold
+     - met
    * - Replica crossing code
      - 2 to 29
-     - 3.86
-     - slow_hot
+     - 26.46
+     - slow_cold
      - met
    * - Headroom
      - at least 150 mV
@@ -464,14 +475,14 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - Q of S1 at codes 0 and 31
      - 0.518 within 5%
-     - 0.591
+     - 0.529
      - slow_cold
-     - missed
+     - met
    * - Q of S2 at codes 0 and 31
      - 0.707 within 5%
-     - 0.543
-     - sf_cold
-     - missed
+     - 0.737
+     - tt
+     - met
    * - Q of S3 at codes 0 and 31
      - 1.932 within 5%
      - 1.112
@@ -484,7 +495,7 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - 75 MHz inside each section's trim range
      - at least 0%
-     - -17.4%
+     - -16.5%
      - fast_cold
      - missed
    * - C1 switch Ron C against 1/w0
@@ -494,14 +505,19 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - missed
 
 The sections' Q is read at the -90 degree point of each section's
-response. S3's Q is capped by its follower's gain error (0.035 to 0.052)
-and input capacitance, and the drawn cell's wiring lowers it further
-(section 9). S1 and S2 are tuned so that the cascade meets the cutoff,
-droop and image rows with S3 as it is, which puts their own f0 above
-75 MHz, so the trim-range row, written for sections each tuned to 75 MHz,
-is missed while the whole filter reaches 75 MHz at codes 3.9 to 19.7. The
-specification's stretch goals are missed: IM3 -48.7 dBc at sf_cold
-against -55 dBc, and noise 24.7 nV/rtHz at tt and 29.2 at slow_hot
+response. The followers' input conductance and phase lag add a fixed
+term to each section's damping that weighs most where the capacitors are
+small, so S1's and S2's C1 banks step faster than their C2 banks, and
+their Q then holds within 0.510 to 0.529 and 0.683 to 0.737 over the code
+and the corners. S3's Q is capped by its follower's gain error (0.035 to
+0.052) and input capacitance, and the drawn cell's wiring lowers it
+further (section 9). S1 and S2 are tuned so that the cascade meets the
+cutoff, droop and image rows with S3 as it is, which puts their own f0
+well above 75 MHz at the calibrated code. The trim-range row, written for
+sections each tuned to 75 MHz, is therefore missed at the cold corners,
+where the code is 25 to 26 and S2 still sits at 87 MHz at code 31. The
+specification's stretch goals are missed: IM3 -48.2 dBc at sf_cold
+against -55 dBc, and noise 24.9 nV/rtHz at tt and 29.3 at slow_hot
 against 20 nV/rtHz.
 
 6. Crossings
@@ -690,46 +706,46 @@ README.
      - Transistor cutoff (MHz)
      - Error (%)
    * - tt
-     - 9
-     - 77.11
-     - 9
-     - 77.17
-     - 0.08
+     - 13
+     - 74.43
+     - 13
+     - 74.19
+     - 0.32
    * - slow_cold
-     - 20
-     - 75.99
-     - 20
-     - 75.25
-     - 0.98
+     - 26
+     - 75.05
+     - 26
+     - 73.59
+     - 1.98
    * - slow_hot
-     - 3
-     - 76.17
-     - 3
-     - 76.73
-     - 0.72
+     - 5
+     - 72.58
+     - 5
+     - 72.54
+     - 0.05
    * - fast_cold
-     - 19
-     - 79.04
-     - 19
-     - 79.37
-     - 0.42
+     - 25
+     - 78.07
+     - 25
+     - 77.10
+     - 1.25
    * - sf_cold
-     - 19
-     - 74.78
-     - 19
-     - 75.19
-     - 0.55
+     - 26
+     - 72.92
+     - 26
+     - 71.87
+     - 1.46
 
-In the same run the model's calibration and cutoff took 1.8 to 2.4
-CPU-seconds at each corner, and the transistor calibration 106 to 131, so
-the model ran 46 to 75 times faster. The blocks' own simulations for the
-parameters, 62 to 94 CPU-seconds, are counted in neither figure.
+In the same run the model's calibration and cutoff took 2.2 to 3.3
+CPU-seconds at each corner, and the transistor calibration 110 to 140, so
+the model ran 41 to 64 times faster. The blocks' own simulations for the
+parameters, 67 to 100 CPU-seconds, are counted in neither figure.
 
-The bench was also run once at the eleven crossings of bench/crossings.toml
-outside CI, with ``signoff sim bench/crossings.toml model`` on the day of
-the records below. The model chose the transistors' code at every one,
-codes 3 to 19, and its cutoff lay within 0.24 to 1.25% of theirs, the
-worst at ff, 1.62 V, 85 C with passives high.
+Before the banks of section 3 took their present steps, the bench was
+also run once at the eleven crossings of bench/crossings.toml outside CI,
+with ``signoff sim bench/crossings.toml model``. The model chose the
+transistors' code at every one and its cutoff lay within 0.24 to 1.25% of
+theirs. That run was not repeated on the present banks.
 
 7.3 IM3 across the band
 -----------------------
@@ -744,9 +760,12 @@ and date, and every figure in it comes from the model.
 .. image:: plots/im3sweep.png
 
 IM3 rises with the tones' frequency at every corner, as the signal at S3's
-peak grows. The worst figure on the model is -45.1 dBc at sf_cold with
-tones at 55 to 57 MHz, just inside the specification's -45 dBc, which the
-specification states at 19 and 20 MHz on transistors only. The table
+peak grows. The worst figure on the model is -42.8 dBc at sf_cold with
+tones at 53 to 56 MHz, and at sf_cold the model passes -45 dBc from tones
+at 35 and 36 MHz up. The specification states its -45 dBc at 19 and
+20 MHz on transistors only, where every corner holds it. Before the banks
+of section 3 took their present steps the same record read -45.1 dBc at
+worst. The table
 below compares the model with the transistors at 19 and 20 MHz in the
 same make run.
 
@@ -760,36 +779,37 @@ same make run.
      - Transistors at 19 and 20 MHz (dBc)
      - Model, worst across the band (dBc)
    * - tt
-     - 9
-     - -77.7
-     - -70.1
-     - -73.2
+     - 13
+     - -77.1
+     - -69.8
+     - -71.5
    * - slow_cold
-     - 20
-     - -62.0
-     - -58.3
-     - -58.0
+     - 26
+     - -61.3
+     - -57.9
+     - -55.4
    * - slow_hot
-     - 3
-     - -71.2
+     - 5
+     - -71.0
      - -64.9
-     - -66.0
+     - -65.8
    * - fast_cold
-     - 19
-     - -82.7
-     - -74.2
-     - -78.3
+     - 25
+     - -82.0
+     - -73.8
+     - -75.4
    * - sf_cold
-     - 19
-     - -48.4
-     - -48.7
-     - -45.1
+     - 26
+     - -47.7
+     - -48.2
+     - -42.8
 
 Each follower's cubic term is fitted to its DC transfer, so the model
-leaves out distortion that grows with frequency. It reads 3.7 to 8.5 dB
-better than the transistors at four corners and agrees at sf_cold, where
-the followers' headroom sets the distortion. The transistors at sf_cold
-near 60 MHz were not run, and may lie above -45 dBc.
+leaves out distortion that grows with frequency. It reads 3.4 to 8.2 dB
+better than the transistors at four corners and agrees within 0.5 dB at
+sf_cold, where the followers' headroom sets the distortion. The
+transistors at sf_cold near 60 MHz were not run, and may lie above
+-45 dBc.
 
 7.4 Image after the DAC
 -----------------------
@@ -813,34 +833,34 @@ transistor calibration.
      - Image, transistors AC (dB)
      - Image at the output against 60 MHz (dBc)
    * - tt
-     - 9
-     - 29.02
-     - 28.18
-     - -36.50
+     - 13
+     - 33.58
+     - 32.34
+     - -41.37
    * - slow_cold
-     - 20
-     - 29.31
-     - 28.53
-     - -36.54
+     - 26
+     - 33.88
+     - 32.59
+     - -41.80
    * - slow_hot
-     - 3
-     - 30.77
-     - 29.47
-     - -38.42
+     - 5
+     - 34.24
+     - 32.95
+     - -41.66
    * - fast_cold
-     - 19
-     - 27.31
-     - 26.55
-     - -34.76
+     - 25
+     - 31.63
+     - 30.70
+     - -39.89
    * - sf_cold
-     - 19
-     - 28.96
-     - 27.88
-     - -35.90
+     - 26
+     - 34.41
+     - 33.15
+     - -41.84
 
-The model reads 0.76 to 1.30 dB more attenuation than the transistors, and
+The model reads 0.93 to 1.29 dB more attenuation than the transistors, and
 every corner meets the specification's 20 dB. The first image at the
-output is 34.76 dB or more below its tone (fast_cold), with the hold's sinc
+output is 39.89 dB or more below its tone (fast_cold), with the hold's sinc
 included.
 
 .. image:: plots/image.png
@@ -976,7 +996,7 @@ catches each in CI.
      - replica_range
      - assefil.toml
    * - The replica bank's bit 4 drawn with eight units
-     - cutoff (62.7 MHz at tt, code 17)
+     - cutoff_typical (62.2 MHz at tt, code 21)
      - assefil.toml
    * - A missing via2 under a C2 column's strip of core_q193
      - LVS
@@ -985,15 +1005,18 @@ catches each in CI.
      - logic_bench
      - assefil.toml
 
-The bench model was also run once at tt under the bit-4 fault, outside
-CI. The model chose code 18 and 61.0 MHz against the transistors' code 17
-and 62.7 MHz, so the fault moves the model's figures with the circuit's.
+The bit-4 fault is aimed at cutoff_typical, the row at tt alone, since a
+fault reruns its row at every corner of that row and the calibration bench
+is among the longest. The bench model was also run once at tt under the
+bit-4 fault, outside CI. The model chose code 21 and 63.1 MHz against the
+transistors' code 21 and 62.2 MHz, so the fault moves the model's figures
+with the circuit's.
 
-The open items are these, each in the pending list with its figures. The
-project's own row on the centred cutoff is missed after three attempts.
-S3's Q is missed after three attempts. S1's and S2's Q are missed, and
-one attempt holds both at the five corners on the section bench but waits
-for the replica's law to be fitted again, since it moves the filter's
-cutoff by up to 11.5% at code 31. The C1 switch resistance is missed
-after three attempts. The sections' trim range is missed, with no attempt
-of its own yet. The stretch goals on IM3 and noise are missed.
+The open items are these, each in the pending list with its figures.
+S3's Q is missed after three attempts. The C1 switch resistance is missed
+after three attempts. The sections' trim range is missed after four
+attempts, the last of which meets it at the five corners with both Q rows
+but takes the calibrated cutoff out of cutoff_centred at one crossing
+(design notes, section 1.15). At the crossings, S2's Q leaves its own
+row at the five ss points at 1.98 V. The stretch goals on IM3 and noise
+are missed.

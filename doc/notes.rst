@@ -220,12 +220,14 @@ crossings at 1.98 V with passives high, where cutoff_centred was missed,
 read 76.8 to 77.9 MHz. The passband changed shape. With S2's Q raised to
 its nominal value and S3's still low, the response at 60 MHz stands up to
 1.16 dB above its 1 MHz gain at fast_cold, against 0.02 dB before, and
-S2's step overshoot rose to 11.1 to 13.7%. The droop row
-bounds a fall only, and no row bounds this peak. The C1 switches' Ron C
-at slow_hot is 5.46% in S1 and 6.83% in S2, and switch_rc stays open on
-S3's 12.3%. The two replica faults were moved to the new sheet. Under the
-short bit 4 the calibration at tt chose code 21 and 62.2 MHz, and with CF
-shorted the replica crosses at code 33.2.
+S2's step overshoot rose to 11.1 to 13.7%. The droop row bounds a fall
+only, and no row bounds this peak. On the model (make im3sweep), IM3 of
+two tones 1 MHz apart at sf_cold now passes -45 dBc from 35 MHz up, with
+-42.8 dBc at worst near 55 MHz, against -45.1 dBc at worst before. The C1
+switches' Ron C at slow_hot is 5.46% in S1 and 6.83% in S2, and switch_rc
+stays open on S3's 12.3%. The two replica faults were moved to the new
+sheet. Under the short bit 4 the calibration at tt chose code 21 and
+62.2 MHz, and with CF shorted the replica crosses at code 33.2.
 
 1.11 The S3 input pair sets S3's C2
 -----------------------------------
@@ -329,6 +331,52 @@ slow_hot, against 6.4%. None of the three was taken in. With the banks
 of note 1.10.2 the row reads -16.5% at fast_cold, where the calibrated
 code is now 25.
 
+A fourth attempt started from the banks of note 1.10.2 and widened the
+range of S1 and S2 while holding their Q. The table below gives its
+sizes, with each switch grown with its unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Fixed plate side (um)
+     - Unit side (um)
+     - Step of C(0) a code
+   * - capbank_s1c1
+     - 9.487
+     - 3.057
+     - 7.75%
+   * - capbank_s1c2
+     - 10.051
+     - 2.578
+     - 4.75%
+   * - capbank_s2c1
+     - 12.035
+     - 2.972
+     - 5.42%
+   * - capbank_s2c2
+     - 3.922
+     - 2.253
+     - 6.43%
+
+S2's C2 now steps faster than its C1, because with C1 stepping 9.25% or
+10% S3's input raised S2's Q to 0.85 to 0.93 at code 31 as S2's f0 came
+near S3's (note 1.12). The replica was fitted again (make replicafit).
+Every law near the best gave 6.31% at worst, set by ff, 1.62 V, 85 C with
+passives high, which reads 70.3 MHz at code 4 and 75.0 MHz at code 3. The
+law with the least error at the five sign-off corners (alpha 1.26, beta
+0.695) was sized. At the five corners the section bench then read S1's Q
+as 0.506 to 0.532, S2's as 0.689 to 0.737 and a trim margin of at least
++3.0%, and the calibration bench read 73.08 to 78.13 MHz with droop of
+-0.10 to 0.44 dB. The loop at slow_hot, headroom at the five corners, the
+two-tone bench at tt and sf_cold, the model at tt and ten mismatch
+samples at tt and slow_hot held their rows.
+At the crossings the calibrated cutoff read 70.27 MHz at that ff point,
+outside cutoff_centred, which the banks of note 1.10.2 meet at every
+crossing, and S1's Q read 0.4898 there, against 0.4923. With CF shorted
+the replica crossed at code 23.4 at tt, so that planted fault would be
+caught at the cold corners only. The attempt was not taken.
+
 2. Benches and logic
 ====================
 
@@ -416,6 +464,16 @@ unit's capacitance by AC rather than by a device probe.
 Exploration runs that several engineers started from one working tree
 re-netlisted build/cells from uncommitted cells, which moved each other's
 figures. Exploration now runs in a separate checkout.
+
+2.12 Plots drawn from a planted fault's run
+-------------------------------------------
+
+The plot script took the first calibration run of each corner under the
+sign-off folder, and a planted fault's rerun (faults/NAME/...) sorts ahead
+of the product's own (spec/...). In the first plots drawn from the CI
+run of the banks of note 1.10.2, the tt curve came from the bit-4 fault's
+filter (code 21, 62.2 MHz). The script now skips every run under faults,
+and a test covers it.
 
 3. Layout
 =========

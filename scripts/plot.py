@@ -33,6 +33,11 @@ def find(run, bench, name):
     found = {}
     for path in sorted(run.glob(f"**/{bench}/*/{name}")):
         corner = path.parent.name
+
+        # A planted fault's rerun sorts ahead of the product's own run.
+        if "faults" in path.relative_to(run).parts:
+            continue
+
         if corner in CORNERS and corner not in found:
             found[corner] = path
     if not found:

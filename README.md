@@ -104,20 +104,20 @@ plots.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Calibrated cutoff at typical | 67.5 to 82.5 MHz | 77.17 MHz | tt | met |
-| Calibrated cutoff | 67.5 to 82.5 MHz | 79.37 MHz (75.19 at sf_cold) | fast_cold | met |
-| Calibrated cutoff over mismatch, 10 samples | 67.5 to 82.5 MHz | 73.87 to 77.38 MHz | tt | met |
-| Image attenuation at 148 MHz | at least 20 dB | 26.5 dB | fast_cold | met |
-| Droop at 60 MHz | at most 1.5 dB | 0.43 dB | sf_cold | met |
-| Noise at 10 MHz | at most 45 nV/rtHz | 29.2 nV/rtHz | slow_hot | met |
-| Noise at 10 MHz, stretch | at most 20 nV/rtHz | 29.2 nV/rtHz | slow_hot | missed |
+| Calibrated cutoff at typical | 67.5 to 82.5 MHz | 74.19 MHz | tt | met |
+| Calibrated cutoff | 67.5 to 82.5 MHz | 71.87 MHz (77.10 at fast_cold) | sf_cold | met |
+| Calibrated cutoff over mismatch, 10 samples | 67.5 to 82.5 MHz | 73.49 to 75.84 MHz | tt | met |
+| Image attenuation at 148 MHz | at least 20 dB | 30.7 dB | fast_cold | met |
+| Droop at 60 MHz | at most 1.5 dB | -0.24 dB (a rise of up to 1.16 dB at fast_cold) | sf_cold | met |
+| Noise at 10 MHz | at most 45 nV/rtHz | 29.3 nV/rtHz | slow_hot | met |
+| Noise at 10 MHz, stretch | at most 20 nV/rtHz | 29.3 nV/rtHz | slow_hot | missed |
 | Cycles from reset to done | at most 80 | 23 | every corner | met |
-| IM3, 19 and 20 MHz | at most -45 dBc | -48.7 dBc | sf_cold | met |
-| IM3, stretch | at most -55 dBc | -48.7 dBc | sf_cold | missed |
+| IM3, 19 and 20 MHz | at most -45 dBc | -48.2 dBc | sf_cold | met |
+| IM3, stretch | at most -55 dBc | -48.2 dBc | sf_cold | missed |
 | Power while filtering | at most 24 mW | 21.5 mW | tt | met |
 | Loop unity-gain frequency | at least 1 GHz | 1.08 GHz | slow_hot | met |
 | Loop phase margin | at least 45 deg | 72.4 deg | fast_cold | met |
-| Model against transistors, calibrated cutoff | at most 5% | 0.98% (same code at every corner) | slow_cold | met |
+| Model against transistors, calibrated cutoff | at most 5% | 1.98% (same code at every corner) | slow_cold | met |
 | Logic bench failures | 0 | 0 of 17 cases | tt | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | tt | met |
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 4.989 ns | fast | met |
@@ -128,18 +128,18 @@ The project's own rows are below, from the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Calibrated cutoff within 5% | 71.25 to 78.75 MHz | 79.37 MHz | fast_cold | missed |
-| Calibrated cutoff over mismatch at the lowest code | 67.5 to 82.5 MHz | 71.51 to 76.98 MHz | slow_hot | met |
+| Calibrated cutoff within 5% | 71.25 to 78.75 MHz | 71.87 MHz | sf_cold | met |
+| Calibrated cutoff over mismatch at the lowest code | 67.5 to 82.5 MHz | 71.89 to 74.96 MHz | slow_hot | met |
 | Comparator offset over mismatch | -15 to 15 mV | -5.55 mV | tt | met |
-| Replica crossing code | 2 to 29 | 3.86 | slow_hot | met |
+| Replica crossing code | 2 to 29 | 26.46 | slow_cold | met |
 | Headroom of each buffer's input device and tail | at least 150 mV | 164 mV | slow_cold | met |
 | Output common mode | 0.85 to 0.95 V | 0.858 V | sf_cold | met |
 | Code seen in the AC phase against the chosen code | 0 | 0 | every corner | met |
-| Q of S1 at codes 0 and 31 | 0.518 within 5% | 0.591 | slow_cold | missed |
-| Q of S2 at codes 0 and 31 | 0.707 within 5% | 0.543 | sf_cold | missed |
+| Q of S1 at codes 0 and 31 | 0.518 within 5% | 0.529 | slow_cold | met |
+| Q of S2 at codes 0 and 31 | 0.707 within 5% | 0.737 | tt | met |
 | Q of S3 at codes 0 and 31 | 1.932 within 5% | 1.112 | sf_cold | missed |
 | Section settles after a 10 mV step | settled | settled | every corner | met |
-| 75 MHz inside each section's trim range | at least 0% | -17.4% | fast_cold | missed |
+| 75 MHz inside each section's trim range | at least 0% | -16.5% | fast_cold | missed |
 | C1 switch Ron C against 1/w0 | at most 1% | 12.3% | slow_hot | missed |
 
 `signoff run signoff/core.toml` passes on core_q193 alone: no DRC error
@@ -157,26 +157,27 @@ figures.
 
 | Record | Figure | Worst on the model | Corner |
 |---|---|---|---|
-| `make im3sweep` | IM3 of two tones 1 MHz apart, 0.25 Vpp each, up to 60 MHz | -45.1 dBc at 55 to 57 MHz | sf_cold |
-| `make image` | image attenuation at 148 MHz after a 208 MS/s hold | 27.3 dB (transistors' AC 26.55 dB) | fast_cold |
+| `make im3sweep` | IM3 of two tones 1 MHz apart, 0.25 Vpp each, up to 60 MHz | -42.8 dBc at 53 to 56 MHz | sf_cold |
+| `make image` | image attenuation at 148 MHz after a 208 MS/s hold | 31.63 dB (transistors' AC 30.70 dB) | fast_cold |
 
-The model's IM3 comes from each follower's DC transfer and reads 3.7 to
-8.5 dB better than the transistors at 19 and 20 MHz at four corners, and
-the same at sf_cold. The datasheet's section 7 has each corner.
+The model's IM3 comes from each follower's DC transfer and reads 3.4 to
+8.2 dB better than the transistors at 19 and 20 MHz at four corners, and
+within 0.5 dB at sf_cold. At sf_cold it passes -45 dBc from tones at 35
+and 36 MHz up, where the specification states no row. The datasheet's section 7 has each corner.
 
 ## 5 Run times
 
-The whole of `.ci/run` took 2017 s on a clean clone with an empty HOME on
-this machine's 8 cores. That is over CI's 30 minutes. The previous tree,
-with the same benches less the model's changes, took 1702 s here and
-1231 s in the landing CI. Within this run the spec check of `signoff run
-signoff/assefil.toml` took 1503 s and its planted faults 453 s, and
-`signoff run signoff/core.toml` about a minute and a half. Each ngspice
-run uses one thread. The calibration runs with the extracted cell
-dominate: five corners and twenty mismatch samples, the two-tone runs,
-and the model bench's own transistor calibration at each corner. With
-eight runs at once each run's CPU time was about 1.7 times what the same
-bench took in the `make im3sweep` run, which ran five at once. In that bench the model's calibration
-and cutoff took 1.9 to 3.2 CPU-seconds a corner against 183 to 225 for
-the transistor calibration, 56 to 101 times faster. The OpenROAD flow of
-cal_sar takes about a minute and a half.
+The whole of `.ci/run` took 1265 s on a clean clone with an empty HOME on
+this machine's 8 cores, inside CI's 30 minutes. Within this run the spec
+check of `signoff run signoff/assefil.toml` took 1086 s and its planted
+faults 122 s, and `signoff run signoff/core.toml` about a minute. The
+previous tree took 2017 s here, with 1503 s in the spec check and 453 s in
+the faults. The bit-4 fault is now aimed at the typical cutoff row, so
+its rerun is one calibration at tt rather than one at each of the five
+corners. Each ngspice run uses one thread. The calibration runs with the
+extracted cell dominate: five corners and twenty mismatch samples, the
+two-tone runs, and the model bench's own transistor calibration at each
+corner. In the model bench of this run the model's calibration and cutoff
+took 1.9 to 2.7 CPU-seconds a corner against 138 to 153 for the
+transistor calibration. The OpenROAD flow of cal_sar takes about a minute
+and a half.
