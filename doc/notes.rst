@@ -377,6 +377,18 @@ crossing, and S1's Q read 0.4898 there, against 0.4923. With CF shorted
 the replica crossed at code 23.4 at tt, so that planted fault would be
 caught at the cold corners only. The attempt was not taken.
 
+1.16 S2's Q above its row at 1.98 V
+------------------------------------
+
+On the banks of note 1.10.2, make crossings read S2's Q as 0.746 to 0.767
+at codes 0 and 31 at the five ss points at 1.98 V, against at most 0.7423,
+while the five sign-off corners read 0.683 to 0.737. S1's Q read 0.4923
+at ff, 1.62 V and 85 C, just inside its row. S3's Q rises at the same
+points (1.22 to 1.31, against 1.11 to 1.25 at the sign-off corners), and
+S3's input loads S2's follower (note 1.12), so the supply's effect on the
+followers is the likely cause. It was not split by supply alone, and it
+is not fixed. The pending list records it under the crossings.
+
 2. Benches and logic
 ====================
 
