@@ -84,22 +84,66 @@ codesweep: all
 # The benches run once at each crossing, outside CI; the rows' figures land
 # in build/crossings/spec/table.md and values.csv. A row missed at any
 # crossing makes the target fail, after the table.
+#
+# The grid is every process corner at 1.62 and 1.98 V, -40 and 85 C, with
+# the passives low and high together. Three more points sit between the
+# corners, and eight split the resistors from the capacitors. CROSSING_BENCHES may name fewer benches for a shorter run.
 comma := ,
 space := $(subst ,, )
-CROSSING_LIST := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ff_cold_low_supply \
-    ss_hot_high_supply ss_cold_high_supply_high_passives \
-    ss_minus20_high_supply_high_passives ss_0_high_supply_high_passives \
-    ss_hot_high_supply_typical_passives ff_hot_low_supply_low_passives
-CROSSINGS := $(subst $(space),$(comma),$(strip $(CROSSING_LIST)))
+GRID_TT := tt_low_supply_cold_low_passives tt_low_supply_cold_high_passives \
+    tt_low_supply_hot_low_passives tt_low_supply_hot_high_passives \
+    tt_high_supply_cold_low_passives tt_high_supply_cold_high_passives \
+    tt_high_supply_hot_low_passives tt_high_supply_hot_high_passives
+GRID_SS := slow_cold ss_low_supply_cold_high_passives \
+    ss_low_supply_hot_low_passives slow_hot ss_high_supply_cold_low_passives \
+    ss_cold_high_supply_high_passives ss_high_supply_hot_low_passives \
+    ss_hot_high_supply
+GRID_FF := ff_cold_low_supply ff_low_supply_cold_high_passives \
+    ff_hot_low_supply_low_passives ff_hot_low_supply fast_cold \
+    ff_high_supply_cold_high_passives ff_high_supply_hot_low_passives \
+    ff_high_supply_hot_high_passives
+GRID_SF := sf_cold sf_low_supply_cold_high_passives sf_low_supply_hot_low_passives \
+    sf_hot sf_high_supply_cold_low_passives \
+    sf_high_supply_cold_high_passives sf_high_supply_hot_low_passives \
+    sf_high_supply_hot_high_passives
+GRID_FS := fs_cold fs_low_supply_cold_high_passives fs_low_supply_hot_low_passives \
+    fs_hot fs_high_supply_cold_low_passives \
+    fs_high_supply_cold_high_passives fs_high_supply_hot_low_passives \
+    fs_high_supply_hot_high_passives
+GRID_LIST := $(GRID_TT) $(GRID_SS) $(GRID_FF) $(GRID_SF) $(GRID_FS)
+BETWEEN_LIST := ss_minus20_high_supply_high_passives ss_0_high_supply_high_passives \
+    ss_hot_high_supply_typical_passives
+SPLIT_LIST := ss_low_supply_hot_high_resistors_low_capacitors ss_low_supply_hot_low_resistors_high_capacitors \
+    ss_high_supply_hot_high_resistors_low_capacitors ss_high_supply_hot_low_resistors_high_capacitors \
+    ff_low_supply_cold_high_resistors_low_capacitors ff_low_supply_cold_low_resistors_high_capacitors \
+    ff_high_supply_cold_high_resistors_low_capacitors ff_high_supply_cold_low_resistors_high_capacitors
+
+# Case 1 of the design review: the highest cutoff on record.
+CASE_ONE := fs_high_supply_cold_low_passives
+
+CROSSINGS := $(subst $(space),$(comma),$(strip $(GRID_LIST) $(BETWEEN_LIST) $(SPLIT_LIST)))
 SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSING_BENCHES := section switch replica headroom calibration twotone loop
 JOBS ?= 4
 
 .PHONY: crossings
 crossings: all
-	@status=0; signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	@status=0; signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt,$(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
 	cat build/crossings/spec/table.md; exit $$status
+
+# Calibration over eight mismatch samples at the crossings of the highest
+# and the lowest cutoff, seed 11. HIGHEST and LOWEST follow the last run of
+# make crossings.
+HIGHEST ?= $(CASE_ONE)
+LOWEST  ?= sf_hot
+MISMATCH_SAMPLES := 8
+
+.PHONY: crossings-mismatch
+crossings-mismatch: all
+	@status=0; signoff sim bench/crossings.toml calibration --corner $(HIGHEST),$(LOWEST) \
+	    --samples $(MISMATCH_SAMPLES) --seed 11 -j $(JOBS) --out build/crossings_mismatch \
+	    || status=$$?; cat build/crossings_mismatch/spec/table.md; exit $$status
 
 # ----------------------------------------------------------------------------
 # Drawn section S3
@@ -134,12 +178,19 @@ core: all
 # ----------------------------------------------------------------------------
 # Cutoff at every code and the replica's crossing at every corner and
 # crossing, then the law that centres the calibrated cutoff. Rerun after any
-# change to a section, a buffer, a bank or the drawn cell.
+# change to a section, a buffer, a bank or the drawn cell. FIT_CORNERS may
+# name other points.
+FIT_LIST := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ff_cold_low_supply \
+    ss_hot_high_supply ss_cold_high_supply_high_passives \
+    ss_minus20_high_supply_high_passives ss_0_high_supply_high_passives \
+    ss_hot_high_supply_typical_passives ff_hot_low_supply_low_passives
+FIT_CORNERS ?= $(SIGNOFF_CORNERS),$(subst $(space),$(comma),$(strip $(FIT_LIST)))
+
 .PHONY: replicafit
 replicafit: all
-	signoff sim bench/crossings.toml codesweep --corner $(SIGNOFF_CORNERS),$(CROSSINGS) \
+	signoff sim bench/crossings.toml codesweep --corner $(FIT_CORNERS) \
 	    -j $(JOBS) --out build/replicafit/sweep | grep -E '^codesweep'
-	signoff sim bench/crossings.toml replica --samples 0 --corner $(SIGNOFF_CORNERS),$(CROSSINGS) \
+	signoff sim bench/crossings.toml replica --samples 0 --corner $(FIT_CORNERS) \
 	    -j $(JOBS) --out build/replicafit/replica | grep -E '^row replica_range'
 	python3 scripts/replica_fit.py build/replicafit/sweep build/replicafit/replica
 

@@ -8,6 +8,10 @@ Assefil section pole and step bench
 
 .param code = 0
 
+* High level of the code lines, the C1 gates' drive. Set apart from vdd, it
+* splits the supply's share between the gates and the followers.
+.param gate = {vdd}
+
 * ----------------------------------------------------------------------------
 * Supplies, bias, reference and code lines
 * ----------------------------------------------------------------------------
@@ -18,16 +22,16 @@ xbias ibias nbias vdd vss bias
 * Ideal 0.9 V return, the virtual ground of the differential load
 vreference vcm 0 0.9
 
-vline0  b0  0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vline0n b0n 0 {vdd - vdd * (floor(code / 1) - 2 * floor(code / 2))}
-vline1  b1  0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vline1n b1n 0 {vdd - vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vline2  b2  0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vline2n b2n 0 {vdd - vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vline3  b3  0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vline3n b3n 0 {vdd - vdd * (floor(code / 8) - 2 * floor(code / 16))}
-vline4  b4  0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
-vline4n b4n 0 {vdd - vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vline0  b0  0 {gate * (floor(code / 1) - 2 * floor(code / 2))}
+vline0n b0n 0 {gate - gate * (floor(code / 1) - 2 * floor(code / 2))}
+vline1  b1  0 {gate * (floor(code / 2) - 2 * floor(code / 4))}
+vline1n b1n 0 {gate - gate * (floor(code / 2) - 2 * floor(code / 4))}
+vline2  b2  0 {gate * (floor(code / 4) - 2 * floor(code / 8))}
+vline2n b2n 0 {gate - gate * (floor(code / 4) - 2 * floor(code / 8))}
+vline3  b3  0 {gate * (floor(code / 8) - 2 * floor(code / 16))}
+vline3n b3n 0 {gate - gate * (floor(code / 8) - 2 * floor(code / 16))}
+vline4  b4  0 {gate * (floor(code / 16) - 2 * floor(code / 32))}
+vline4n b4n 0 {gate - gate * (floor(code / 16) - 2 * floor(code / 32))}
 
 * ----------------------------------------------------------------------------
 * Closed cascade as in the filter
@@ -118,6 +122,14 @@ foreach code 0 31
   let response1 = (v(s1_p) - v(s1_n)) / (v(source_p) - v(source_n))
   let response2 = (v(s2_p) - v(s2_n)) / (v(s1_p) - v(s1_n))
   let response3 = (v(out_p) - v(out_n)) / (v(s2_p) - v(s2_n))
+  * the cascade's -3 dB, for the supply split
+  let cascade = db((v(out_p) - v(out_n)) / (v(source_p) - v(source_n)))
+  meas ac cascade_reference find cascade at = 1e6
+  let cascade_corner = cascade_reference - 3
+  meas ac cascade_cutoff when cascade = cascade_corner fall = 1
+  let cascade_mhz = cascade_cutoff / 1e6
+  echo "cascade at code $code"
+  echo "cascade_cutoff_mhz = $&cascade_mhz"
   foreach section 1 2 3
     let gain = mag(response{$section})
     let phase = 180 / pi * cph(response{$section})

@@ -389,6 +389,48 @@ S3's input loads S2's follower (note 1.12), so the supply's effect on the
 followers is the likely cause. It was not split by supply alone, and it
 is not fixed. The pending list records it under the crossings.
 
+1.17 The supply reaches the cutoff through the followers' gain
+---------------------------------------------------------------
+
+At equal process, temperature, passives and code the calibrated cutoff
+rose 4 to 5% from 1.62 to 1.98 V, while the replica's crossing stayed put.
+The supply was split at ff, -40 C and passives low (fast_cold's point) with
+``signoff sim bench/crossings.toml section switch loop codesweep replica
+--corner fast_cold --samples 0 --at vdd=1.62,1.8,1.98``. The section bench
+then ran with the code lines' high level, the C1 gates' drive, set apart
+from the supply (``--at gate=1.62,1.98 --at vdd=1.62,1.98``). Its cascade
+of S1, S2 and S3 gave these -3 dB frequencies on the schematic of S1 and
+S2 with S3 extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gates and followers at 1.62 V
+     - Followers at 1.98 V
+     - Gates at 1.98 V
+     - Both at 1.98 V
+   * - 0
+     - 129.32 MHz
+     - 136.17 MHz
+     - 129.40 MHz
+     - 136.23 MHz
+   * - 31
+     - 67.45 MHz
+     - 69.86 MHz
+     - 68.06 MHz
+     - 70.67 MHz
+
+The followers carry 3.6 of the 4.8% at code 31 and all of the 5.3% at
+code 0. The C1 gates carry 0.9% at code 31 and nothing at code 0, where
+they are off. The sections' f0 at -90 degrees moved only 0.5 to 1.0%. The
+rest comes through Q. The followers' gain error fell from 0.052 to 0.045
+as the output pfet's Vsd grew from 0.72 to 1.08 V, and S3's Q rose from
+1.127 to 1.199 and S2's from 0.689 to 0.723 at code 31. S3's gate Ron at
+0.9 V was 631, 315 and 226 Ohm at 1.62, 1.8 and 1.98 V. The filter's
+cutoff at every code (codesweep) rose 4.8 to 5.4% over the supply range,
+and the replica crossed at 25.93, 25.83 and 25.82.
+
 2. Benches and logic
 ====================
 
