@@ -6,12 +6,16 @@
 """Reads ngspice wrdata files and prints figures as 'name = number'.
 
     measure.py response FILE              cutoff_mhz, image_db, droop_db
-    measure.py twotone FILE --tones F1,F2 --start T
-    measure.py twotone FILE --from-log LOG
+    measure.py twotone FILE --tones F1,F2 --start T [--stop T]
                                           im3_dbc, tone_dbv
+    measure.py twotone FILE --from-log LOG
+                                          im3_dbc, tone_dbv,
+                                          im3_edge_dbc, tone_edge_dbv
 
-With --from-log the tones and the window start are read from the bench's
-own log lines tone_low_hz, tone_high_hz and window_start_s.
+With --from-log the two windows are read from the bench's own log lines,
+tone_low_hz, tone_high_hz, window_start_s and window_stop_s for the first
+pair, and edge_low_hz, edge_high_hz, edge_window_start_s and
+edge_window_stop_s for the pair at the band edge.
 """
 
 import argparse
@@ -123,12 +127,14 @@ def parse_tones(text):
     return tones
 
 
-def twotone(time, value, tones, start):
+def twotone(time, value, tones, start, stop=None):
     """Worst third-order product against the weaker tone, in dBc.
 
     The window starts at `start` and spans whole periods of the tones'
     spacing, so both tones and both products fall on exact bins and a
-    rectangular window is used.
+    rectangular window is used. Without `stop` the window takes every
+    whole period up to the end of the waveform. With `stop` it must end
+    there, on a whole period, inside the waveform.
     """
     low, high = sorted(tones)
     spacing = high - low
@@ -136,8 +142,18 @@ def twotone(time, value, tones, start):
         raise MeasureError("tones must be whole multiples of their spacing")
 
     period = 1.0 / spacing
-    stop = time[-1]
-    periods = math.floor((stop - start) / period + 1e-9)
+    if stop is None:
+        stop = time[-1]
+        periods = math.floor((stop - start) / period + 1e-9)
+    else:
+        # A ten-thousandth of a period covers the log's rounding.
+        periods = round((stop - start) / period)
+        if abs((stop - start) / period - periods) > 1e-4:
+            raise MeasureError(f"the window from {start:g} s to {stop:g} s is not a whole "
+                               f"number of periods of {period:g} s")
+        if stop > time[-1] + 1e-4 * period:
+            raise MeasureError(f"the window ends at {stop:g} s, after the waveform "
+                               f"({time[-1]:g} s)")
     if start < time[0] or periods < 1:
         raise MeasureError(f"the waveform from {start:g} s to {stop:g} s holds no whole "
                            f"period of {period:g} s")
@@ -162,15 +178,25 @@ def twotone(time, value, tones, start):
     }
 
 
+# Log lines of each window, and the suffix of its figures
+WINDOWS = (
+    ("", ("tone_low_hz", "tone_high_hz", "window_start_s", "window_stop_s")),
+    ("_edge", ("edge_low_hz", "edge_high_hz", "edge_window_start_s", "edge_window_stop_s")),
+)
+
+
 def settings_from_log(path):
-    """The last tone_low_hz, tone_high_hz and window_start_s in a run log."""
+    """Tones, start and stop of each window, from the last lines of a run log.
+
+    Returns a list of (suffix, tones, start, stop), one for each window.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error.strerror}")
 
-    wanted = ("tone_low_hz", "tone_high_hz", "window_start_s")
+    wanted = [name for _, names in WINDOWS for name in names]
     found = {}
     for line in lines:
         name, equals, value = line.partition("=")
@@ -183,8 +209,14 @@ def settings_from_log(path):
     missing = [name for name in wanted if name not in found]
     if missing:
         raise MeasureError(f"{path}: no line for {', '.join(missing)}")
-    tones = parse_tones(f"{found['tone_low_hz']!r},{found['tone_high_hz']!r}")
-    return tones, found["window_start_s"]
+
+    windows = []
+    for suffix, (low, high, start, stop) in WINDOWS:
+        tones = parse_tones(f"{found[low]!r},{found[high]!r}")
+        if found[stop] <= found[start]:
+            raise MeasureError(f"{path}: {stop} is not after {start}")
+        windows.append((suffix, tones, found[start], found[stop]))
+    return windows
 
 
 # ----------------------------------------------------------------------------
@@ -201,6 +233,7 @@ def main(argv):
     command.add_argument("file")
     command.add_argument("--tones")
     command.add_argument("--start", type=float, help="window start, s")
+    command.add_argument("--stop", type=float, help="window stop, s")
     command.add_argument("--from-log", dest="log", help="bench log with tones and start")
 
     arguments = parser.parse_args(argv)
@@ -210,13 +243,18 @@ def main(argv):
             figures = response(data[:, 0], data[:, 1], data[:, 2])
         else:
             if arguments.log:
-                tones, start = settings_from_log(arguments.log)
+                windows = settings_from_log(arguments.log)
             elif arguments.tones is not None and arguments.start is not None:
-                tones, start = parse_tones(arguments.tones), arguments.start
+                windows = [("", parse_tones(arguments.tones), arguments.start, arguments.stop)]
             else:
                 raise MeasureError("twotone needs --tones and --start, or --from-log")
             data = read_columns(arguments.file, 2)
-            figures = twotone(data[:, 0], data[:, 1], tones, start)
+
+            figures = {}
+            for suffix, tones, start, stop in windows:
+                result = twotone(data[:, 0], data[:, 1], tones, start, stop)
+                figures[f"im3{suffix}_dbc"] = result["im3_dbc"]
+                figures[f"tone{suffix}_dbv"] = result["tone_dbv"]
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

@@ -124,10 +124,14 @@ def test_response_without_cutoff_fails(tmp_path):
 # ----------------------------------------------------------------------------
 def test_twotone_settings_from_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("Circuit: bench\ntone_low_hz = 2e7\ntone_high_hz = 1.9e7\nwindow_start_s = 2e-7\n")
-    code, figures, _ = run("twotone", CASES / "twotone_high_worse.txt", "--from-log", log)
+    log.write_text("Circuit: bench\ntone_low_hz = 2e7\ntone_high_hz = 1.9e7\n"
+                   "window_start_s = 2e-7\nwindow_stop_s = 1.2e-6\n"
+                   "edge_low_hz = 5.6e7\nedge_high_hz = 5.5e7\n"
+                   "edge_window_start_s = 1.4e-6\nedge_window_stop_s = 2.4e-6\n")
+    code, figures, _ = run("twotone", CASES / "twotone_two_windows.txt", "--from-log", log)
     assert code == 0
-    assert figures["im3_dbc"] == pytest.approx(-49.5, abs=0.5)
+    assert figures["im3_dbc"] == pytest.approx(-47.0, abs=0.5)
+    assert figures["im3_edge_dbc"] == pytest.approx(-43.0, abs=0.5)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -138,4 +142,63 @@ def test_twotone_bad_log_fails(tmp_path, text, words):
     log = tmp_path / "run.log"
     log.write_text(text)
     code, figures, error = run("twotone", CASES / "twotone_low_worse.txt", "--from-log", log)
+    assert code != 0 and not figures and words in error
+
+
+# ----------------------------------------------------------------------------
+# Two windows, the second at the band edge
+# ----------------------------------------------------------------------------
+def log_lines(**changes):
+    """The case's log, with lines replaced or, given None, dropped."""
+    lines = []
+    for line in (CASES / "twotone_two_windows.log").read_text().splitlines():
+        name = line.partition(" = ")[0]
+        if name in changes:
+            if changes[name] is None:
+                continue
+            line = f"{name} = {changes[name]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_twotone_reads_both_windows():
+    code, figures, _ = run("twotone", CASES / "twotone_two_windows.txt",
+                           "--from-log", CASES / "twotone_two_windows.log")
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-47.0, abs=0.5)
+    assert figures["tone_dbv"] == pytest.approx(-18.06, abs=0.1)
+    assert figures["im3_edge_dbc"] == pytest.approx(-43.0, abs=0.5)
+    assert figures["tone_edge_dbv"] == pytest.approx(-20.0, abs=0.1)
+
+
+def test_twotone_window_ends_at_its_stop():
+    # Run on past its stop, the first window would take in the second pair.
+    code, figures, _ = run("twotone", CASES / "twotone_two_windows.txt",
+                           "--tones", "19e6,20e6", "--start", "0.2e-6", "--stop", "1.2e-6")
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-47.0, abs=0.5)
+    assert figures["tone_dbv"] == pytest.approx(-18.06, abs=0.1)
+    assert "im3_edge_dbc" not in figures
+
+    # Over both windows the first pair fills half the time, 6 dB down.
+    code, figures, _ = run("twotone", CASES / "twotone_two_windows.txt",
+                           "--tones", "19e6,20e6", "--start", "0.2e-6")
+    assert code == 0
+    assert figures["tone_dbv"] == pytest.approx(-24.08, abs=0.1)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"edge_window_start_s": None}, "no line for edge_window_start_s"),
+    ({"edge_low_hz": None, "edge_high_hz": None}, "no line for edge_low_hz, edge_high_hz"),
+    ({"window_stop_s": None}, "no line for window_stop_s"),
+    ({"edge_high_hz": "fast"}, "not a number"),
+    ({"edge_high_hz": "5.5e+07"}, "tones"),
+    ({"edge_window_stop_s": "1.4e-06"}, "not after"),
+    ({"edge_window_stop_s": "2.9e-06", "edge_window_start_s": "1.9e-06"}, "after the waveform"),
+    ({"edge_window_stop_s": "2.3e-06"}, "whole number"),
+])
+def test_twotone_bad_window_fails(tmp_path, changes, words):
+    log = tmp_path / "run.log"
+    log.write_text(log_lines(**changes))
+    code, figures, error = run("twotone", CASES / "twotone_two_windows.txt", "--from-log", log)
     assert code != 0 and not figures and words in error
