@@ -41,8 +41,9 @@ set size(c2_nfet_l)    0.15
 set size(pair_w)       800     ;# nfet_01v8_lvt input pair, each side
 set size(pair_l)       0.3
 set size(pair_nf)      32
-set size(mirror_w)     750     ;# pfet_01v8 mirror, each device
-set size(mirror_l)     0.2
+set size(mirror_type)  pfet_01v8_lvt ;# mirror, lvt for M1's drain room
+set size(mirror_w)     460     ;# mirror, each device
+set size(mirror_l)     0.5
 set size(mirror_nf)    30
 set size(mirror_n)     2       ;# mirror devices in parallel, each side
 set size(tail_w)       840     ;# nfet_01v8 tail, each device
@@ -460,7 +461,7 @@ set mirror_half [expr {$mirror_nf / 2.0 * $mirror_pitch + 0.145}]
 set mirror_gw [expr {2 * ($mirror_half + 0.6)}]
 set mirror_gh [expr {2 * ($mirror_finger / 2.0 + 0.32 + 0.165 + 0.3)}]
 set mirror_y [ongrid [expr {$pair_y + $well_gh / 2.0 + 0.585 + 5.0 + 1.2 + $mirror_gh / 2.0}]]
-set mirror [mos pfet_01v8 $mirror_finger $size(mirror_l) $mirror_nf $buffer_x $mirror_y $odd_metal]
+set mirror [mos $size(mirror_type) $mirror_finger $size(mirror_l) $mirror_nf $buffer_x $mirror_y $odd_metal]
 ring n $buffer_x $mirror_y $mirror_gw $mirror_gh
 rect nwell [expr {$buffer_x - $mirror_gw / 2.0 - 0.2}] [expr {$mirror_y - $mirror_gh / 2.0 - 0.2}] \
     [expr {$buffer_x + $mirror_gw / 2.0 + 0.2}] [expr {$mirror_y + $mirror_gh / 2.0 + 0.2}]
