@@ -42,13 +42,23 @@ define record_blocks
 	@grep -E '^row ' $(RECORD_OUT)/$(1)/blocks.log || cat $(RECORD_OUT)/$(1)/blocks.log
 endef
 
+# Two tones 1 MHz apart at three places in the band, as low:high in Hz
+IM3_TONES := 19e6:20e6 40e6:41e6 55e6:56e6
+
 im3sweep: all
 	$(call record_blocks,im3sweep)
-	-signoff sim $(MODEL_CONFIG) twotone --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
-	    --samples 0 --out $(RECORD_OUT)/im3sweep/twotone > $(RECORD_OUT)/im3sweep/twotone.log 2>&1
-	@grep -E '^row ' $(RECORD_OUT)/im3sweep/twotone.log || cat $(RECORD_OUT)/im3sweep/twotone.log
+	@mkdir -p $(RECORD_OUT)/im3sweep/twotone
+	-@for pair in $(IM3_TONES); do \
+	    low=$${pair%:*}; high=$${pair#*:}; \
+	    echo "signoff sim $(MODEL_CONFIG) twotone at $$low and $$high Hz"; \
+	    signoff sim $(MODEL_CONFIG) twotone --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
+	        --samples 0 --at tone_low=$$low --at tone_high=$$high \
+	        --out $(RECORD_OUT)/im3sweep/twotone/$$low > $(RECORD_OUT)/im3sweep/twotone/$$low.log 2>&1; \
+	    grep -E '^row ' $(RECORD_OUT)/im3sweep/twotone/$$low.log || cat $(RECORD_OUT)/im3sweep/twotone/$$low.log; \
+	done
 	python3 scripts/records.py im3sweep --blocks $(RECORD_OUT)/im3sweep/blocks \
-	    --twotone $(RECORD_OUT)/im3sweep/twotone --work $(RECORD_OUT)/im3sweep/model \
+	    --twotone $(RECORD_OUT)/im3sweep/twotone --tones $(IM3_TONES) \
+	    --work $(RECORD_OUT)/im3sweep/model \
 	    --csv doc/records/im3sweep.csv --plot doc/plots/im3sweep.png --jobs $(RECORD_JOBS)
 
 image: all

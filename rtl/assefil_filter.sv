@@ -29,6 +29,15 @@ module assefil_filter #(
     parameter real S1_ROUT_OHM    = 114.0,
     parameter real S1_CIN_F       = 70.0e-15,
     parameter real S1_CUBIC       = 0.0,
+    parameter real S1_QUINTIC            = 0.0,
+    parameter real S1_SEPTIC             = 0.0,
+    parameter real S1_PAIR_CUBIC         = 0.0,
+    parameter real S1_PAIR_QUINTIC       = 0.0,
+    parameter real S1_CROSSING_CODE0_HZ  = 1.0e9,
+    parameter real S1_CROSSING_CODE31_HZ = 1.0e9,
+    parameter real S1_SWITCH_OHM         = 1000.0,
+    parameter real S1_SWITCH_SLOPE       = 0.0,
+    parameter real S1_SWITCH_CURVE       = 0.0,
 
     parameter real S2_R1_OHM      = 3496.0,
     parameter real S2_R2_OHM      = 3496.0,
@@ -44,6 +53,15 @@ module assefil_filter #(
     parameter real S2_ROUT_OHM    = 114.0,
     parameter real S2_CIN_F       = 93.0e-15,
     parameter real S2_CUBIC       = 0.0,
+    parameter real S2_QUINTIC            = 0.0,
+    parameter real S2_SEPTIC             = 0.0,
+    parameter real S2_PAIR_CUBIC         = 0.0,
+    parameter real S2_PAIR_QUINTIC       = 0.0,
+    parameter real S2_CROSSING_CODE0_HZ  = 1.0e9,
+    parameter real S2_CROSSING_CODE31_HZ = 1.0e9,
+    parameter real S2_SWITCH_OHM         = 1000.0,
+    parameter real S2_SWITCH_SLOPE       = 0.0,
+    parameter real S2_SWITCH_CURVE       = 0.0,
 
     parameter real S3_R1_OHM      = 874.0,
     parameter real S3_R2_OHM      = 874.0,
@@ -59,6 +77,15 @@ module assefil_filter #(
     parameter real S3_ROUT_OHM    = 26.0,
     parameter real S3_CIN_F       = 362.0e-15,
     parameter real S3_CUBIC       = 0.0,
+    parameter real S3_QUINTIC            = 0.0,
+    parameter real S3_SEPTIC             = 0.0,
+    parameter real S3_PAIR_CUBIC         = 0.0,
+    parameter real S3_PAIR_QUINTIC       = 0.0,
+    parameter real S3_CROSSING_CODE0_HZ  = 1.0e9,
+    parameter real S3_CROSSING_CODE31_HZ = 1.0e9,
+    parameter real S3_SWITCH_OHM         = 1000.0,
+    parameter real S3_SWITCH_SLOPE       = 0.0,
+    parameter real S3_SWITCH_CURVE       = 0.0,
 
     parameter real STEP_NS        = 0.3
 ) (
@@ -119,7 +146,13 @@ module assefil_filter #(
         .C2_CODE0_F (S1_C2_CODE0_F), .C2_CODE8_F (S1_C2_CODE8_F),
         .C2_CODE16_F (S1_C2_CODE16_F), .C2_CODE31_F (S1_C2_CODE31_F),
         .GAIN (S1_GAIN), .ROUT_OHM (S1_ROUT_OHM), .CIN_F (S1_CIN_F),
-        .CUBIC (S1_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S1_CUBIC), .QUINTIC (S1_QUINTIC),
+        .SEPTIC (S1_SEPTIC),
+        .PAIR_CUBIC (S1_PAIR_CUBIC), .PAIR_QUINTIC (S1_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S1_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S1_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S1_SWITCH_OHM), .SWITCH_SLOPE (S1_SWITCH_SLOPE),
+        .SWITCH_CURVE (S1_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s1_positive (.tick (tick), .code (code), .section_in (input_p), .section_out (s1_p));
 
     assefil_section #(
@@ -129,7 +162,13 @@ module assefil_filter #(
         .C2_CODE0_F (S2_C2_CODE0_F), .C2_CODE8_F (S2_C2_CODE8_F),
         .C2_CODE16_F (S2_C2_CODE16_F), .C2_CODE31_F (S2_C2_CODE31_F),
         .GAIN (S2_GAIN), .ROUT_OHM (S2_ROUT_OHM), .CIN_F (S2_CIN_F),
-        .CUBIC (S2_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S2_CUBIC), .QUINTIC (S2_QUINTIC),
+        .SEPTIC (S2_SEPTIC),
+        .PAIR_CUBIC (S2_PAIR_CUBIC), .PAIR_QUINTIC (S2_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S2_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S2_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S2_SWITCH_OHM), .SWITCH_SLOPE (S2_SWITCH_SLOPE),
+        .SWITCH_CURVE (S2_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s2_positive (.tick (tick), .code (code), .section_in (s1_p), .section_out (s2_p));
 
     assefil_section #(
@@ -139,7 +178,13 @@ module assefil_filter #(
         .C2_CODE0_F (S3_C2_CODE0_F), .C2_CODE8_F (S3_C2_CODE8_F),
         .C2_CODE16_F (S3_C2_CODE16_F), .C2_CODE31_F (S3_C2_CODE31_F),
         .GAIN (S3_GAIN), .ROUT_OHM (S3_ROUT_OHM), .CIN_F (S3_CIN_F),
-        .CUBIC (S3_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S3_CUBIC), .QUINTIC (S3_QUINTIC),
+        .SEPTIC (S3_SEPTIC),
+        .PAIR_CUBIC (S3_PAIR_CUBIC), .PAIR_QUINTIC (S3_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S3_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S3_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S3_SWITCH_OHM), .SWITCH_SLOPE (S3_SWITCH_SLOPE),
+        .SWITCH_CURVE (S3_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s3_positive (.tick (tick), .code (code), .section_in (s2_p), .section_out (out_p));
 
     // ------------------------------------------------------------------------
@@ -154,7 +199,13 @@ module assefil_filter #(
         .C2_CODE0_F (S1_C2_CODE0_F), .C2_CODE8_F (S1_C2_CODE8_F),
         .C2_CODE16_F (S1_C2_CODE16_F), .C2_CODE31_F (S1_C2_CODE31_F),
         .GAIN (S1_GAIN), .ROUT_OHM (S1_ROUT_OHM), .CIN_F (S1_CIN_F),
-        .CUBIC (S1_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S1_CUBIC), .QUINTIC (S1_QUINTIC),
+        .SEPTIC (S1_SEPTIC),
+        .PAIR_CUBIC (S1_PAIR_CUBIC), .PAIR_QUINTIC (S1_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S1_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S1_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S1_SWITCH_OHM), .SWITCH_SLOPE (S1_SWITCH_SLOPE),
+        .SWITCH_CURVE (S1_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s1_negative (.tick (tick), .code (code), .section_in (input_n), .section_out (s1_n));
 
     assefil_section #(
@@ -164,7 +215,13 @@ module assefil_filter #(
         .C2_CODE0_F (S2_C2_CODE0_F), .C2_CODE8_F (S2_C2_CODE8_F),
         .C2_CODE16_F (S2_C2_CODE16_F), .C2_CODE31_F (S2_C2_CODE31_F),
         .GAIN (S2_GAIN), .ROUT_OHM (S2_ROUT_OHM), .CIN_F (S2_CIN_F),
-        .CUBIC (S2_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S2_CUBIC), .QUINTIC (S2_QUINTIC),
+        .SEPTIC (S2_SEPTIC),
+        .PAIR_CUBIC (S2_PAIR_CUBIC), .PAIR_QUINTIC (S2_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S2_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S2_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S2_SWITCH_OHM), .SWITCH_SLOPE (S2_SWITCH_SLOPE),
+        .SWITCH_CURVE (S2_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s2_negative (.tick (tick), .code (code), .section_in (s1_n), .section_out (s2_n));
 
     assefil_section #(
@@ -174,7 +231,13 @@ module assefil_filter #(
         .C2_CODE0_F (S3_C2_CODE0_F), .C2_CODE8_F (S3_C2_CODE8_F),
         .C2_CODE16_F (S3_C2_CODE16_F), .C2_CODE31_F (S3_C2_CODE31_F),
         .GAIN (S3_GAIN), .ROUT_OHM (S3_ROUT_OHM), .CIN_F (S3_CIN_F),
-        .CUBIC (S3_CUBIC), .STEP_NS (STEP_NS)
+        .CUBIC (S3_CUBIC), .QUINTIC (S3_QUINTIC),
+        .SEPTIC (S3_SEPTIC),
+        .PAIR_CUBIC (S3_PAIR_CUBIC), .PAIR_QUINTIC (S3_PAIR_QUINTIC),
+        .CROSSING_CODE0_HZ (S3_CROSSING_CODE0_HZ),
+        .CROSSING_CODE31_HZ (S3_CROSSING_CODE31_HZ),
+        .SWITCH_OHM (S3_SWITCH_OHM), .SWITCH_SLOPE (S3_SWITCH_SLOPE),
+        .SWITCH_CURVE (S3_SWITCH_CURVE), .STEP_NS (STEP_NS)
     ) s3_negative (.tick (tick), .code (code), .section_in (s2_n), .section_out (out_n));
 
     assign filter_out = out_p - out_n;

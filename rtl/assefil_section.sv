@@ -19,6 +19,10 @@
 //
 // where C2 includes the input capacitance. The banks' capacitances are given
 // at codes 0, 8, 16 and 31, and follow the code linearly between them.
+//
+// The follower's excess over K mid and the C1 switches' series voltage are
+// the section's distortion. Both enter the states as one voltage in series
+// with C1, the excess reaches the output directly as well.
 module assefil_section #(
     parameter real R1_OHM      = 3546.0,
     parameter real R2_OHM      = 3496.0,
@@ -34,6 +38,15 @@ module assefil_section #(
     parameter real ROUT_OHM    = 110.0,
     parameter real CIN_F       = 80.0e-15,
     parameter real CUBIC       = 0.0,        // a3, per V^2
+    parameter real QUINTIC     = 0.0,        // a5, per V^4
+    parameter real SEPTIC      = 0.0,        // a7, per V^6
+    parameter real PAIR_CUBIC  = 0.0,        // b3, per V^2
+    parameter real PAIR_QUINTIC = 0.0,       // b5, per V^4
+    parameter real CROSSING_CODE0_HZ  = 1.0e9,
+    parameter real CROSSING_CODE31_HZ = 1.0e9,
+    parameter real SWITCH_OHM   = 1000.0,    // unit Ron
+    parameter real SWITCH_SLOPE = 0.0,       // per V
+    parameter real SWITCH_CURVE = 0.0,       // per V^2
     parameter real STEP_NS     = 0.3
 ) (
     input  logic       tick,
@@ -49,13 +62,42 @@ module assefil_section #(
     // ------------------------------------------------------------------------
     real mid;
     real follower;
+    real follower_error;
+    real follower_rate;
+    real crossing_hz;
 
     assefil_buffer #(
-        .GAIN  (GAIN),
-        .CUBIC (CUBIC)
+        .GAIN         (GAIN),
+        .CUBIC        (CUBIC),
+        .QUINTIC      (QUINTIC),
+        .SEPTIC       (SEPTIC),
+        .PAIR_CUBIC   (PAIR_CUBIC),
+        .PAIR_QUINTIC (PAIR_QUINTIC)
     ) buffer (
-        .follower_in  (mid),
-        .follower_out (follower)
+        .follower_in       (mid),
+        .follower_error    (follower_error),
+        .follower_rate     (follower_rate),
+        .follower_crossing (crossing_hz),
+        .follower_out      (follower)
+    );
+
+    // ------------------------------------------------------------------------
+    // C1 switches
+    // ------------------------------------------------------------------------
+    real output_now;
+    real c1_current;
+    real share;
+    real switch_error;
+
+    assefil_switch #(
+        .SWITCH_OHM   (SWITCH_OHM),
+        .SWITCH_SLOPE (SWITCH_SLOPE),
+        .SWITCH_CURVE (SWITCH_CURVE)
+    ) switches (
+        .switch_node    (output_now),
+        .switch_current (c1_current),
+        .switch_share   (share),
+        .switch_error   (switch_error)
     );
 
     // ------------------------------------------------------------------------
@@ -91,6 +133,12 @@ module assefil_section #(
 
         c1 = bank(at, C1_CODE0_F, C1_CODE8_F, C1_CODE16_F, C1_CODE31_F);
         c2 = bank(at, C2_CODE0_F, C2_CODE8_F, C2_CODE16_F, C2_CODE31_F) + CIN_F;
+
+        // The loop's crossing moves with C1's load, so it follows the code.
+        crossing_hz = CROSSING_CODE0_HZ + (CROSSING_CODE31_HZ - CROSSING_CODE0_HZ) * at / 31.0;
+
+        // switched units Cs and one unit Cu
+        share = (C1_CODE31_F - C1_CODE0_F) / 31.0 * (c1 - C1_CODE0_F) / (c1 * c1);
 
         a1    = (R1_OHM + R2_OHM) * c2 + R1_OHM * c1 * (1.0 - GAIN) + ROUT_OHM * c1;
         a2    = R1_OHM * R2_OHM * c1 * c2 + (R1_OHM + R2_OHM) * c2 * ROUT_OHM * c1;
@@ -144,22 +192,28 @@ module assefil_section #(
     // ------------------------------------------------------------------------
     // Step
     // ------------------------------------------------------------------------
-    // The follower's output is that of the present mid, so its cubic part is
+    // The follower's output is that of the present mid, and the switches'
+    // voltage that of the last output and C1 current, so the distortion is
     // one step behind the linear part, far below the step's own error. The
     // output is registered, so each section adds one step of delay.
     int  tuned;
     real across;
     real previous_in;
+    real excess;
     real cubic_part;
     real next_mid;
     real next_across;
 
     initial begin
-        mid         = 0.0;
-        across      = 0.0;
-        previous_in = 0.0;
-        section_out = 0.0;
-        tuned       = 0;
+        mid            = 0.0;
+        across         = 0.0;
+        previous_in    = 0.0;
+        section_out    = 0.0;
+        output_now     = 0.0;
+        c1_current     = 0.0;
+        follower_error = 0.0;
+        follower_rate  = 0.0;
+        tuned          = 0;
         retune(0);
     end
 
@@ -169,18 +223,23 @@ module assefil_section #(
             retune(int'(code));
         end
 
-        cubic_part  = follower - GAIN * mid;
+        // follower's excess and the switches' voltage in series with C1
+        excess      = follower - GAIN * mid;
+        cubic_part  = excess + switch_error;
         next_mid    = step_mm * mid + step_ma * across
                     + step_min * (previous_in + section_in) + step_mcubic * cubic_part;
         next_across = step_am * mid + step_aa * across
                     + step_ain * (previous_in + section_in) + step_acubic * cubic_part;
+        follower_rate = (next_mid - mid) / (STEP_NS * 1.0e-9);
         mid         = next_mid;
         across      = next_across;
         previous_in = section_in;
 
-        section_out <= GAIN * mid + cubic_part
-                     + ROUT_OHM * (g_mid * mid + g_across * across + g_in * section_in
-                                   + g_cubic * cubic_part);
+        c1_current     = g_mid * mid + g_across * across + g_in * section_in
+                       + g_cubic * cubic_part;
+        output_now     = GAIN * mid + excess + ROUT_OHM * c1_current;
+        follower_error = mid - output_now;
+        section_out   <= output_now;
     end
 
 endmodule

@@ -8,10 +8,11 @@
     model.py bench
 
 It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
-SIGNOFF_CORNER, simulates the sections, the buffers and the calibrator in
-their own decks, writes the model's parameters, runs the model's
-calibration and measures its cutoff on its time-domain response, then runs
-the transistor calibration of bench/calibration.sp. It prints the figures
+SIGNOFF_CORNER, simulates the sections, the buffers, their loops, the C1
+switches and the calibrator in their own decks, writes the model's
+parameters, runs the model's calibration and measures its cutoff on its
+time-domain response, then runs the transistor calibration of
+bench/calibration.sp. It prints the figures
 as 'name = number' and exits 1 when a simulation fails or a figure can't be
 read. Every log and file stays in SIGNOFF_DIR.
 """
@@ -31,6 +32,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 
 MODEL_SOURCES = ["rtl/cal_sar.sv", "rtl/assefil_replica.sv", "rtl/assefil_buffer.sv",
+                 "rtl/assefil_switch.sv",
                  "rtl/assefil_section.sv", "rtl/assefil_filter.sv", "rtl/assefil_model.sv",
                  "bench/model/model_bench.sv"]
 
@@ -45,6 +47,9 @@ CLOCK_NS = 1000.0 / 52.0
 THRESHOLD = 12.0 / 19.0
 REFERENCE_HZ = 1.0e6
 CUBIC_SPAN_V = 0.15                    # per side, the two tones' peak and margin
+TRANSFER_SPAN_V = 0.3                  # per side, S3's peaking at 55 MHz and margin
+PAIR_SPAN_V = 0.06                     # pair's error at 55 MHz and margin
+SWITCH_SPAN_V = 0.3                    # output swing either way
 BISECTIONS = 14
 SEARCH_HZ = (30.0e6, 200.0e6)
 
@@ -185,6 +190,60 @@ def fit_cubic(drive, output, span):
     columns = numpy.column_stack([drive[inside], -drive[inside] ** 3])
     gain, cubic = numpy.linalg.lstsq(columns, output[inside], rcond=None)[0]
     return float(gain), float(cubic)
+
+
+def odd_fit(drive, output, span, what, orders=(1, 3, 5)):
+    """Coefficients of output = c1 x + c3 x^3 + ... over the odd orders
+    given, for |x| up to span."""
+    drive = numpy.asarray(drive, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    inside = numpy.abs(drive) <= span * (1 + 1e-9)
+    if inside.sum() < 9 or drive[inside].min() > -0.9 * span or drive[inside].max() < 0.9 * span:
+        raise ModelError(f"the {what} does not reach {span:g} V both ways")
+    x = drive[inside]
+    columns = numpy.column_stack([x ** order for order in orders])
+    return [float(value) for value in numpy.linalg.lstsq(columns, output[inside], rcond=None)[0]]
+
+
+def fit_transfer(drive, output, span):
+    """Gain, a3, a5 and a7 of output = gain x - a3 x^3 - a5 x^5 - a7 x^7 for
+    |x| up to span, the follower's DC transfer with its headroom. The
+    seventh order keeps the small-signal cubic where the headroom bends the
+    ends of the sweep."""
+    gain, third, fifth, seventh = odd_fit(drive, output, span, "transfer", (1, 3, 5, 7))
+    return gain, -third, -fifth, -seventh
+
+
+def fit_pair(error, current, span):
+    """Transconductance and b3, b5 of the pair's inverse.
+
+    The current i = g1 e - g3 e^3 - g5 e^5 of the pair at the held output
+    is fitted for |e| up to span. With x = i / g1, the linear loop's error,
+    the pair needs e = x + b3 x^3 + b5 x^5, the series inverse, with
+    b3 = g3 / g1 and b5 = 3 b3^2 + g5 / g1.
+    """
+    g1, third, fifth = odd_fit(error, current, span, "pair's sweep")
+    if g1 == 0:
+        raise ModelError("the pair carries no current at its error")
+    b3 = -third / g1
+    b5 = 3 * b3 * b3 - fifth / g1
+    return abs(g1), b3, b5
+
+
+def fit_switch(voltage, resistance, point, span):
+    """Ron, slope and curve of Ron (1 + slope v + curve v^2) about point,
+    for |v| up to span."""
+    voltage = numpy.asarray(voltage, dtype=float) - point
+    resistance = numpy.asarray(resistance, dtype=float)
+    inside = numpy.abs(voltage) <= span * (1 + 1e-9)
+    if inside.sum() < 7 or voltage[inside].min() > -0.9 * span or voltage[inside].max() < 0.9 * span:
+        raise ModelError(f"the switch sweep does not reach {span:g} V both ways about {point:g} V")
+    if numpy.any(resistance[inside] <= 0):
+        raise ModelError("the switch's resistance is not positive")
+    x = voltage[inside]
+    columns = numpy.column_stack([numpy.ones_like(x), x, x * x])
+    r0, r1, r2 = numpy.linalg.lstsq(columns, resistance[inside], rcond=None)[0]
+    return float(r0), float(r1 / r0), float(r2 / r0)
 
 
 # ----------------------------------------------------------------------------
@@ -328,17 +387,52 @@ def buffer_parameters(folder, found):
     errors = take(found, "gain_error", 3, "buffer.log")
     capacitances = take(found, "cin_ff", 3, "buffer.log")
     resistances = take(found, "rout_ohm", 3, "buffer.log")
-    table = read_table(folder / "buffer_transfer.txt", 12)
+    outputs = take(found, "output_point_v", 3, "buffer.log")
+    transfer = read_table(folder / "buffer_transfer.txt", 12)
+    pair = read_table(folder / "buffer_pair.txt", 12)
     parameters, buffers = {}, {}
     for index, section in enumerate(SECTIONS):
         gain = 1 - errors[index]
-        _, cubic = fit_cubic(table[:, 4 * index + 1], table[:, 4 * index + 3], CUBIC_SPAN_V)
+        _, cubic, quintic, septic = fit_transfer(transfer[:, 4 * index + 1],
+                                                 transfer[:, 4 * index + 3], TRANSFER_SPAN_V)
+        _, pair_cubic, pair_quintic = fit_pair(pair[:, 4 * index + 1], pair[:, 4 * index + 3],
+                                               PAIR_SPAN_V)
         parameters[f"S{section}_GAIN"] = gain
         parameters[f"S{section}_ROUT_OHM"] = resistances[index]
         parameters[f"S{section}_CIN_F"] = capacitances[index] * 1e-15
         parameters[f"S{section}_CUBIC"] = cubic
+        parameters[f"S{section}_QUINTIC"] = quintic
+        parameters[f"S{section}_SEPTIC"] = septic
+        parameters[f"S{section}_PAIR_CUBIC"] = pair_cubic
+        parameters[f"S{section}_PAIR_QUINTIC"] = pair_quintic
         buffers[section] = (gain, resistances[index], capacitances[index] * 1e-15)
-    return parameters, buffers
+    return parameters, buffers, outputs
+
+
+def loop_parameters(found):
+    """Each follower's loop-gain crossing at codes 0 and 31, from bench/loop.sp,
+    which prints S1, S2 and S3 at code 0 and then at code 31."""
+    crossings = take(found, "ugb_ghz", 6, "loop.log")
+    if not all(value > 0 for value in crossings):
+        raise ModelError("loop.log: a loop gain's crossing is not positive")
+    parameters = {}
+    for index, section in enumerate(SECTIONS):
+        parameters[f"S{section}_CROSSING_CODE0_HZ"] = crossings[index] * 1e9
+        parameters[f"S{section}_CROSSING_CODE31_HZ"] = crossings[index + 3] * 1e9
+    return parameters
+
+
+def switch_parameters(folder, outputs):
+    """Each C1 unit switch's Ron over the swing about its follower's output."""
+    table = read_table(folder / "switch_ron.txt", 6)
+    parameters = {}
+    for index, section in enumerate(SECTIONS):
+        ohm, slope, curve = fit_switch(table[:, 2 * index], table[:, 2 * index + 1],
+                                       outputs[index], SWITCH_SPAN_V)
+        parameters[f"S{section}_SWITCH_OHM"] = ohm
+        parameters[f"S{section}_SWITCH_SLOPE"] = slope
+        parameters[f"S{section}_SWITCH_CURVE"] = curve
+    return parameters
 
 
 def replica_parameters(found, unit, supply):
@@ -455,18 +549,24 @@ def bench():
 
     # blocks
     found = simulate(runner, "blocks", "bench/model/buffer.sp", header, netlist)
-    buffer_values, buffers = buffer_parameters(folder, found)
+    buffer_values, buffers, outputs = buffer_parameters(folder, found)
+    found = simulate(runner, "blocks", "bench/loop.sp", header, netlist)
+    loop_values = loop_parameters(found)
+    simulate(runner, "blocks", "bench/model/switch.sp", header, netlist)
+    switch_values = switch_parameters(folder, outputs)
     found = simulate(runner, "blocks", "bench/model/section.sp", header, netlist)
     section_values, unit = section_parameters(folder, found, buffers)
     found = simulate(runner, "blocks", "bench/model/calibrator.sp", header, netlist)
     replica_values, notes = replica_parameters(found, unit, supply)
 
-    blocks = {**section_values, **buffer_values}
+    blocks = {**section_values, **buffer_values, **loop_values, **switch_values}
     parameters = dict(replica_values)
     for section in SECTIONS:
         names = ["R1_OHM", "R2_OHM", *(f"C1_CODE{code}_F" for code in ANCHOR_CODES),
                  *(f"C2_CODE{code}_F" for code in ANCHOR_CODES),
-                 "GAIN", "ROUT_OHM", "CIN_F", "CUBIC"]
+                 "GAIN", "ROUT_OHM", "CIN_F", "CUBIC", "QUINTIC", "SEPTIC", "PAIR_CUBIC",
+                 "PAIR_QUINTIC", "CROSSING_CODE0_HZ", "CROSSING_CODE31_HZ",
+                 "SWITCH_OHM", "SWITCH_SLOPE", "SWITCH_CURVE"]
         parameters.update((f"S{section}_{name}", blocks[f"S{section}_{name}"]) for name in names)
     write_parameters(folder / "parameters.svh", parameters, corner)
 

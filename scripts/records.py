@@ -6,13 +6,16 @@
 """Runs the real-number model at every corner of a model bench run and
 writes a record, a CSV and a PNG plot.
 
-    records.py im3sweep --blocks DIR --twotone DIR --work DIR --csv FILE --plot FILE
+    records.py im3sweep --blocks DIR --twotone DIR --tones LOW:HIGH ... --work DIR
+                        --csv FILE --plot FILE
     records.py image --blocks DIR --work DIR --csv FILE --spectrum FILE --plot FILE
 
 --blocks is the output folder of 'signoff sim ... model', whose run folders
 hold the parameters.svh and results.txt that scripts/model.py wrote at each
-corner. --twotone is the output folder of 'signoff sim ... twotone' in the
-same make run, whose IM3 at 19 and 20 MHz the sweep is compared with.
+corner. --twotone holds one output folder of 'signoff sim ... twotone' for
+each tone pair of --tones, named by the lower tone as given, from the same
+make run. The sweep is compared with their IM3 at each pair and corner, and
+a transistor point that is missing or failed fails the record.
 Every model run is kept in --work. A run that fails is written into the
 record as failed, and the command then exits 1.
 """
@@ -41,6 +44,7 @@ COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
 TONE_AMPLITUDE_V = 0.125
 SWEEP_LOW_MHZ = range(2, 60)
 IM3_LIMIT_DBC = -45.0
+AGREEMENT_DB = 3.0
 
 # 208 MS/s hold, six tones at 10 to 60 MHz, 0.1 Vpp differential each
 SAMPLE_RATE_HZ = 208e6
@@ -94,20 +98,59 @@ def bench_results(folder):
         raise RecordError(str(error))
 
 
-def transistor_im3(twotone):
-    """{corner: IM3 in dBc} from the twotone bench's values.csv."""
-    paths = sorted(pathlib.Path(twotone).glob("**/values.csv"))
-    if not paths:
-        raise RecordError(f"no values.csv under {twotone}")
+def tone_pairs(texts):
+    """[(name, low Hz, high Hz)] of the arguments LOW:HIGH."""
+    pairs = []
+    for text in texts:
+        low, colon, high = text.partition(":")
+        try:
+            pair = (low, float(low), float(high))
+        except ValueError:
+            raise RecordError(f"tone pair {text!r} is not LOW:HIGH in Hz")
+        if not colon or pair[2] - pair[1] != 1e6:
+            raise RecordError(f"tone pair {text!r} is not two tones 1 MHz apart")
+        if pair[1] / 1e6 not in SWEEP_LOW_MHZ:
+            raise RecordError(f"tone pair {text!r} lies outside the model's sweep")
+        pairs.append(pair)
+    return pairs
+
+
+def transistor_run(folder, low, high):
+    """IM3 in dBc of one twotone run folder, the figure im3_dbc that the
+    bench's post step printed, once the run's log shows the asked tones."""
+    try:
+        post = (folder / "post.log").read_text()
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError as error:
+        raise RecordError(f"{folder}: {error.strerror}: {error.filename}")
+    tones = model.figures(log)
+    for name, value in (("tone_low_hz", low), ("tone_high_hz", high)):
+        if [round(seen) for seen in tones.get(name, [])] != [round(value)]:
+            raise RecordError(f"{folder}: the run's {name} is {tones.get(name)}, not {value:g}")
+    values = model.figures(post).get("im3_dbc", [])
+    if not values or not all(math.isfinite(value) for value in values):
+        raise RecordError(f"{folder}: no im3_dbc in post.log")
+    # A figure printed twice is judged at its worst, as signoff does.
+    return max(values)
+
+
+def transistor_im3(twotone, pairs):
+    """{(corner, low MHz): IM3 in dBc or the reason it is missing}."""
     found = {}
-    for path in paths:
-        with open(path, newline="") as handle:
-            for row in csv.DictReader(handle):
-                if row.get("row") == "im3":
-                    found[row["where"]] = float(row["value"])
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        raise RecordError(f"no IM3 from the twotone bench at {', '.join(missing)}")
+    for name, low, high in pairs:
+        runs = {}
+        for post in sorted((pathlib.Path(twotone) / name).glob("**/twotone/*/post.log")):
+            corner = post.parent.name.split("_tone_", 1)[0]
+            runs[corner] = post.parent
+        for corner in CORNERS:
+            key = (corner, round(low / 1e6))
+            if corner not in runs:
+                found[key] = f"no twotone run at {corner} under {pathlib.Path(twotone) / name}"
+                continue
+            try:
+                found[key] = transistor_run(runs[corner], low, high)
+            except RecordError as error:
+                found[key] = str(error)
     return found
 
 
@@ -178,7 +221,8 @@ def im3_point(work, low_mhz):
 def im3sweep(arguments):
     runs = corner_runs(arguments.blocks)
     results = {corner: bench_results(run) for corner, run in runs.items()}
-    transistors = transistor_im3(arguments.twotone)
+    pairs = tone_pairs(arguments.tones)
+    transistors = transistor_im3(arguments.twotone, pairs)
     work = pathlib.Path(arguments.work)
     for corner, run in runs.items():
         compile_model(run, work / corner)
@@ -191,18 +235,28 @@ def im3sweep(arguments):
 
     rows, failures = [], 0
     for (corner, low), task in tasks.items():
+        transistor = transistors.get((corner, low))
         try:
             code, figures = task.result()
-            verdict = "met" if figures["im3_dbc"] <= IM3_LIMIT_DBC else "missed"
-            rows.append([corner, code, low, low + 1, f"{figures['im3_dbc']:.2f}",
-                         f"{figures['tone_dbv']:.2f}", verdict, ""])
         except RecordError as error:
             failures += 1
-            rows.append([corner, "", low, low + 1, "", "", "failed", str(error)])
+            rows.append([corner, "", low, low + 1, "", "", "", "", "failed", str(error)])
+            continue
+        verdict = "met" if figures["im3_dbc"] <= IM3_LIMIT_DBC else "missed"
+        row = [corner, code, low, low + 1, f"{figures['im3_dbc']:.2f}", f"{figures['tone_dbv']:.2f}",
+               "", "", verdict, ""]
+        if isinstance(transistor, float):
+            row[6] = f"{transistor:.2f}"
+            row[7] = f"{figures['im3_dbc'] - transistor:.2f}"
+        elif transistor is not None:
+            failures += 1
+            row[8], row[9] = "failed", f"transistors: {transistor}"
+        rows.append(row)
 
-    comparison = ", ".join(
-        f"{corner} {transistors[corner]:.1f} dBc against {model_at(rows, corner, 19)} dBc"
-        for corner in CORNERS)
+    points = [row for row in rows if row[7] != ""]
+    differences = [float(row[7]) for row in points]
+    within = sum(abs(value) <= AGREEMENT_DB for value in differences)
+    pair_names = ", ".join(f"{low / 1e6:g} and {high / 1e6:g} MHz" for _, low, high in pairs)
     header = [
         "im3sweep.csv, written by scripts/records.py im3sweep; do not edit",
         f"Command: make im3sweep, run on {today()}",
@@ -213,33 +267,36 @@ def im3sweep(arguments):
         "reads it.",
         "Verdict: against the specification's -45 dBc, which it states at 19 and 20 MHz on "
         "transistors only.",
-        f"Transistors at 19 and 20 MHz (bench twotone, same make run) against the model: "
-        f"{comparison}.",
-        "Each follower's cubic term is fitted to its DC transfer, so the model leaves out "
-        "distortion that grows with frequency.",
+        f"transistor_im3_dbc: the figure im3_dbc of the bench twotone in the same make run, "
+        f"tones at {pair_names}, core_q193 extracted.",
+        "difference_db: the model's IM3 less the transistors' at the same tones and corner.",
+        f"{within} of {len(points)} transistor points lie within {AGREEMENT_DB:g} dB of the model.",
+        "The model's distortion is each follower's DC transfer over the swing, its input pair "
+        "at the loop's error as the loop gain falls with frequency, and the C1 switches' Ron "
+        "over the swing.",
     ]
     columns = ["corner", "code", "tone_low_mhz", "tone_high_mhz", "im3_dbc", "tone_dbv",
-               "verdict", "failure"]
+               "transistor_im3_dbc", "difference_db", "verdict", "failure"]
     write_csv(arguments.csv, header, columns, rows)
-    plot_im3sweep(rows, transistors, results, arguments.plot)
+    plot_im3sweep(rows, results, arguments.plot)
     for corner in CORNERS:
         values = [float(row[4]) for row in rows if row[0] == corner and row[4] != ""]
         worst = max(values) if values else float("nan")
-        print(f"{corner}: code {results[corner]['model_code']:.0f}, worst IM3 {worst:.1f} dBc, "
-              f"model {model_at(rows, corner, 19)} dBc and transistors "
-              f"{transistors[corner]:.1f} dBc at 19 and 20 MHz")
+        compared = "; ".join(f"{row[2]}/{row[3]} MHz model {row[4]}, transistors {row[6]}, "
+                             f"difference {row[7]} dB" for row in points if row[0] == corner)
+        print(f"{corner}: code {results[corner]['model_code']:.0f}, worst IM3 {worst:.1f} dBc; "
+              f"{compared}")
+    for row in rows:
+        if row[8] == "failed":
+            print(f"{row[0]} at {row[2]}/{row[3]} MHz failed: {row[9]}")
+    largest = max(map(abs, differences)) if differences else float("nan")
+    print(f"im3sweep: model less transistors at {len(points)} points, largest "
+          f"{largest:.1f} dB, {within} within {AGREEMENT_DB:g} dB")
     print(f"im3sweep: {len(rows)} points, {failures} failed; {arguments.csv}")
     return 1 if failures else 0
 
 
-def model_at(rows, corner, low):
-    for row in rows:
-        if row[0] == corner and row[2] == low and row[4] != "":
-            return row[4]
-    return "failed"
-
-
-def plot_im3sweep(rows, transistors, results, output):
+def plot_im3sweep(rows, results, output):
     pyplot = load_pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2), dpi=100)
     for corner in CORNERS:
@@ -250,9 +307,14 @@ def plot_im3sweep(rows, transistors, results, output):
             code = results[corner]["model_code"]
             axes.plot(low, level, color=COLOURS[corner], linewidth=1.2,
                       label=f"{corner}, code {code:.0f}, model")
-        axes.plot([19.5], [transistors[corner]], color=COLOURS[corner], marker="s",
-                  linestyle="none", markersize=5)
-    axes.plot([], [], color="grey", marker="s", linestyle="none", label="transistors, 19 and 20 MHz")
+        measured = [(row[2] + 0.5, float(row[6])) for row in rows
+                    if row[0] == corner and row[6] != ""]
+        if measured:
+            centre, level = zip(*measured)
+            axes.plot(centre, level, color=COLOURS[corner], marker="s", linestyle="none",
+                      markersize=5)
+    axes.plot([], [], color="grey", marker="s", linestyle="none",
+              label="transistors, S3 extracted")
     axes.axhline(IM3_LIMIT_DBC, color="grey", linestyle="--", linewidth=1)
     axes.set_xlim(0, 61)
     axes.set_xlabel("Centre of the two tones (MHz)")
@@ -473,6 +535,8 @@ def main(argv):
         command = commands.add_parser(name, help=helps[name])
         for option in options:
             command.add_argument(option, required=True)
+        if name == "im3sweep":
+            command.add_argument("--tones", nargs="+", required=True, metavar="LOW:HIGH")
         command.add_argument("--jobs", type=int, default=5)
 
     arguments = parser.parse_args(argv)

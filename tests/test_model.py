@@ -99,6 +99,83 @@ def test_cubic_fit_refuses_a_narrow_sweep():
         model.fit_cubic(drive, drive, 0.15)
 
 
+def buffer_log():
+    lines = []
+    for index in range(3):
+        lines += ["gain_error = 0.04", f"cin_ff = {70 + index}", f"rout_ohm = {100 + index}",
+                  "output_point_v = 0.92"]
+    return model.figures("\n".join(lines))
+
+
+def test_transfer_fit_finds_the_headroom_terms():
+    table = model.read_table(CASES / "model_buffer_transfer.txt", 12)
+    gain, cubic, quintic, septic = model.fit_transfer(table[:, 1], table[:, 3], 0.3)
+    assert gain == pytest.approx(0.96, rel=1e-9)
+    assert cubic == pytest.approx(0.05, rel=1e-6)
+    assert quintic == pytest.approx(0.8, rel=1e-6)
+    assert septic == pytest.approx(3, rel=1e-5)
+
+
+def test_transfer_fit_refuses_a_narrow_sweep():
+    drive = numpy.linspace(-0.2, 0.2, 17)
+    with pytest.raises(model.ModelError, match="both ways"):
+        model.fit_transfer(drive, drive, 0.3)
+
+
+def test_pair_fit_inverts_the_large_signal_current():
+    table = model.read_table(CASES / "model_buffer_pair.txt", 12)
+    conductance, cubic, quintic = model.fit_pair(table[:, 1], table[:, 3], 0.06)
+    assert conductance == pytest.approx(0.02, rel=1e-9)
+    assert cubic == pytest.approx(40, rel=1e-6)
+    assert quintic == pytest.approx(3 * 40 ** 2 + 2000, rel=1e-6)
+    # the inverse gives back the error that carries the current
+    error = 0.03
+    linear = 0.02 * (error - 40 * error ** 3 - 2000 * error ** 5) / conductance
+    assert linear + cubic * linear ** 3 + quintic * linear ** 5 == pytest.approx(error, rel=2e-3)
+
+
+def test_buffer_parameters_read_the_transfer_and_the_pair(tmp_path):
+    for name in ("transfer", "pair"):
+        (tmp_path / f"buffer_{name}.txt").write_text((CASES / f"model_buffer_{name}.txt").read_text())
+    (tmp_path / "switch_ron.txt").write_text((CASES / "model_switch_ron.txt").read_text())
+    parameters, buffers, outputs = model.buffer_parameters(tmp_path, buffer_log())
+    assert parameters["S3_QUINTIC"] == pytest.approx(0.8, rel=1e-6)
+    assert parameters["S2_PAIR_CUBIC"] == pytest.approx(40, rel=1e-6)
+    assert buffers[3] == pytest.approx((0.96, 102, 72e-15))
+    switches = model.switch_parameters(tmp_path, outputs)
+    assert switches["S1_SWITCH_OHM"] == pytest.approx(1500, rel=1e-9)
+    assert switches["S3_SWITCH_CURVE"] == pytest.approx(2, rel=1e-6)
+
+
+def test_switch_fit_finds_ron_about_the_output():
+    table = model.read_table(CASES / "model_switch_ron.txt", 6)
+    for index in range(3):
+        ohm, slope, curve = model.fit_switch(table[:, 2 * index], table[:, 2 * index + 1],
+                                             0.92, 0.3)
+        assert ohm == pytest.approx(1500, rel=1e-9)
+        assert slope == pytest.approx(0.4, rel=1e-6)
+        assert curve == pytest.approx(2, rel=1e-6)
+
+
+def test_switch_fit_refuses_a_sweep_that_misses_the_swing():
+    table = model.read_table(CASES / "model_switch_ron.txt", 6)
+    with pytest.raises(model.ModelError, match="both ways"):
+        model.fit_switch(table[:, 0], table[:, 1], 1.2, 0.3)
+
+
+def test_loop_crossings_per_code():
+    parameters = model.loop_parameters(model.figures((CASES / "model_loop.txt").read_text()))
+    assert parameters["S1_CROSSING_CODE0_HZ"] == pytest.approx(1.2e9)
+    assert parameters["S3_CROSSING_CODE0_HZ"] == pytest.approx(0.9e9)
+    assert parameters["S3_CROSSING_CODE31_HZ"] == pytest.approx(0.5e9)
+
+
+def test_loop_crossings_must_all_be_there():
+    text = (CASES / "model_loop.txt").read_text().replace("ugb_ghz = 0.5", "")
+    with pytest.raises(model.ModelError, match="ugb_ghz"):
+        model.loop_parameters(model.figures(text))
+
+
 # ----------------------------------------------------------------------------
 # Replica law and offset
 # ----------------------------------------------------------------------------

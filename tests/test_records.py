@@ -108,7 +108,39 @@ def test_missing_results_fail(tmp_path):
         records.bench_results(tmp_path / "tt")
 
 
-def test_transistor_im3_needs_every_corner(tmp_path):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nim3,tt,-70.1,dBc,schematic\n")
-    with pytest.raises(records.RecordError, match="slow_cold"):
-        records.transistor_im3(tmp_path)
+def write_twotone(folder, corner, low, high, post="im3_dbc = -60.5\ntone_dbv = -19\n"):
+    run = folder / "spec" / "twotone" / f"{corner}_tone_high_{high:.1f}_tone_low_{low:.1f}"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(f"tone_low_hz = {low:g}\ntone_high_hz = {high:g}\n")
+    (run / "post.log").write_text(post)
+
+
+def test_transistor_im3_reads_each_pair_and_corner(tmp_path):
+    pairs = records.tone_pairs(["19e6:20e6", "55e6:56e6"])
+    for name, low, high in pairs:
+        for corner in records.CORNERS:
+            write_twotone(tmp_path / name, corner, low, high)
+    found = records.transistor_im3(tmp_path, pairs)
+    assert found[("slow_cold", 55)] == pytest.approx(-60.5)
+    assert len(found) == 10
+
+
+def test_transistor_im3_marks_a_missing_or_failed_run(tmp_path):
+    pairs = records.tone_pairs(["40e6:41e6"])
+    for corner in records.CORNERS[:-1]:
+        post = "tone_dbv = -19\n" if corner == "tt" else "im3_dbc = -60.5\n"
+        write_twotone(tmp_path / "40e6", corner, 40e6, 41e6, post)
+    found = records.transistor_im3(tmp_path, pairs)
+    assert "no twotone run at sf_cold" in found[("sf_cold", 40)]
+    assert "no im3_dbc" in found[("tt", 40)]
+
+
+def test_transistor_im3_refuses_other_tones(tmp_path):
+    pairs = records.tone_pairs(["40e6:41e6"])
+    write_twotone(tmp_path / "40e6", "tt", 19e6, 20e6)
+    assert "tone_low_hz" in records.transistor_im3(tmp_path, pairs)[("tt", 40)]
+
+
+def test_tone_pairs_must_be_one_megahertz_apart():
+    with pytest.raises(records.RecordError, match="1 MHz apart"):
+        records.tone_pairs(["19e6:21e6"])

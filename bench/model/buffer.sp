@@ -1,7 +1,7 @@
 Assefil buffer bench for the model
 * ============================================================================
 * buffer.sp
-* Gain error, Rout, input capacitance and transfer of each buffer
+* Gain error, Rout, input capacitance, transfer and pair of each buffer
 * ============================================================================
 
 .include $ROOT/netlist/sections.spice
@@ -99,12 +99,44 @@ cfollow3_n follow3_n 0 1p
 rfollow3_n follow3_n vcm 10k
 
 * ----------------------------------------------------------------------------
+* Input pairs with the output held
+* ----------------------------------------------------------------------------
+* One pair of each buffer again, each output and fb held at the follower's
+* own output with no drive, and the input moved by the error either way, so
+* the held source's current is the pair's large-signal current at that
+* error. S3's R1 end sits at the common voltage and carries no current.
+verror error 0 dc 0
+vhold1_p hold1_p 0 0.9
+vhold1_n hold1_n 0 0.9
+vhold2_p hold2_p 0 0.9
+vhold2_n hold2_n 0 0.9
+vhold3_p hold3_p 0 0.9
+vhold3_n hold3_n 0 0.9
+epair1_p pair1_p common1 error 0 1
+epair1_n pair1_n common1 error 0 -1
+epair2_p pair2_p common2 error 0 1
+epair2_n pair2_n common2 error 0 -1
+epair3_p pair3_p common3 error 0 1
+epair3_n pair3_n common3 error 0 -1
+
+xpair1_p pair1_p hold1_p hold1_p nbias_transfer vdd vss buffer
+xpair1_n pair1_n hold1_n hold1_n nbias_transfer vdd vss buffer
+xpair2_p pair2_p hold2_p hold2_p nbias_transfer vdd vss buffer
+xpair2_n pair2_n hold2_n hold2_n nbias_transfer vdd vss buffer
+
+xpair3 common3 common3 hold3_p hold3_n hold3_p hold3_n
++ pair_mid_p pair_mid_n pair3_p pair3_n nbias_transfer
++ b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vdd vss core_q193
+
+* ----------------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------------
 .control
 save o1_p o2_p o3_p m1_p m2_p m3_p p1_p p2_p p3_p vsense1#branch vsense2#branch vsense3#branch
 + drive1_p drive1_n drive2_p drive2_n drive3_p drive3_n
 + follow1_p follow1_n follow2_p follow2_n follow3_p follow3_n
++ pair1_p pair1_n pair2_p pair2_n pair3_p pair3_n
++ vhold1_p#branch vhold1_n#branch vhold2_p#branch vhold2_n#branch vhold3_p#branch vhold3_n#branch
 
 * operating point of each buffer's input
 op
@@ -136,11 +168,16 @@ foreach section 1 2 3
   alter iprobe{$section} ac = 0
 end
 
-* transfer of each pair, half of each difference
+* transfer of each pair, half of each difference, over the section's swing
+* and its headroom
 alter vcommon1 dc = $common1
 alter vcommon2 dc = $common2
 alter vcommon3 dc = $common3
-dc vdrive -0.2 0.2 0.025
+op
+set hold1 = "$&v(follow1_p)"
+set hold2 = "$&v(follow2_p)"
+set hold3 = "$&v(follow3_p)"
+dc vdrive -0.35 0.35 0.01
 let input1 = (v(drive1_p) - v(drive1_n)) / 2
 let input2 = (v(drive2_p) - v(drive2_n)) / 2
 let input3 = (v(drive3_p) - v(drive3_n)) / 2
@@ -151,6 +188,25 @@ wrdata buffer_transfer.txt input1 output1 input2 output2 input3 output3
 echo "operating_point_v = $common1"
 echo "operating_point_v = $common2"
 echo "operating_point_v = $common3"
+echo "output_point_v = $hold1"
+echo "output_point_v = $hold2"
+echo "output_point_v = $hold3"
+
+* pair current at the held output, half of each difference
+alter vhold1_p dc = $hold1
+alter vhold1_n dc = $hold1
+alter vhold2_p dc = $hold2
+alter vhold2_n dc = $hold2
+alter vhold3_p dc = $hold3
+alter vhold3_n dc = $hold3
+dc verror -0.1 0.1 0.0025
+let error1 = (v(pair1_p) - v(pair1_n)) / 2
+let error2 = (v(pair2_p) - v(pair2_n)) / 2
+let error3 = (v(pair3_p) - v(pair3_n)) / 2
+let current1 = (i(vhold1_p) - i(vhold1_n)) / 2
+let current2 = (i(vhold2_p) - i(vhold2_n)) / 2
+let current3 = (i(vhold3_p) - i(vhold3_n)) / 2
+wrdata buffer_pair.txt error1 current1 error2 current2 error3 current3
 .endc
 
 .end

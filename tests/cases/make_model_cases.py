@@ -91,3 +91,39 @@ def calibrator_log(name, units, turning):
 
 calibrator_log("model_calibrator.txt", (1, 2, 4, 8, 16), 9)
 calibrator_log("model_calibrator_short_bit.txt", (1, 2, 4, 8, 8), 17)
+
+
+# ----------------------------------------------------------------------------
+# Buffer transfer, input pair and C1 switches
+# ----------------------------------------------------------------------------
+# Three followers with the same odd transfer 0.96 x - 0.05 x^3 - 0.8 x^5
+# - 3 x^7 over -0.35 to 0.35 V, as the buffer deck's sweep writes it with the drive in
+# every other column.
+drive = numpy.arange(-0.35, 0.35 + 1e-9, 0.01)
+output = 0.96 * drive - 0.05 * drive ** 3 - 0.8 * drive ** 5 - 3 * drive ** 7
+columns = []
+for _ in range(3):
+    columns += [drive, drive, drive, output]
+write("model_buffer_transfer.txt", columns)
+
+# Three pairs of 20 mS with i = g (e - 40 e^3 - 2000 e^5) over -0.1 to 0.1 V.
+error = numpy.arange(-0.1, 0.1 + 1e-9, 0.0025)
+current = 0.02 * (error - 40 * error ** 3 - 2000 * error ** 5)
+columns = []
+for _ in range(3):
+    columns += [error, error, error, current]
+write("model_buffer_pair.txt", columns)
+
+# Three unit switches of Ron = 1500 (1 + 0.4 v + 2 v^2) Ohm about 0.92 V,
+# swept from 0.5 to 1.3 V.
+voltage = numpy.arange(0.5, 1.3 + 1e-9, 0.01)
+resistance = 1500 * (1 + 0.4 * (voltage - 0.92) + 2 * (voltage - 0.92) ** 2)
+write("model_switch_ron.txt", [voltage, resistance] * 3)
+
+# The loop bench's crossings, S1, S2 and S3 at code 0, then at code 31
+lines = []
+for code, crossings in ((0, (1.2, 1.1, 0.9)), (31, (1.0, 0.8, 0.5))):
+    for section, crossing in zip((1, 2, 3), crossings):
+        lines += [f"buffer of s{section} at code {code}", f"ugb_ghz = {crossing}",
+                  "phase_margin_deg = 70"]
+(HERE / "model_loop.txt").write_text(HEADER + "\n".join(lines) + "\n")
