@@ -47,7 +47,8 @@ CLOCK_NS = 1000.0 / 52.0
 THRESHOLD = 12.0 / 19.0
 REFERENCE_HZ = 1.0e6
 CUBIC_SPAN_V = 0.15                    # per side, the two tones' peak and margin
-TRANSFER_SPAN_V = 0.3                  # per side, S3's peaking at 55 MHz and margin
+TRANSFER_SPAN_V = 0.2                  # per side, S3's peaking at 55 MHz and margin
+TRANSFER_MIDDLE_V = 0.02               # small-signal slope of the transfer
 PAIR_SPAN_V = 0.06                     # pair's error at 55 MHz and margin
 SWITCH_SPAN_V = 0.3                    # output swing either way
 BISECTIONS = 14
@@ -207,10 +208,19 @@ def odd_fit(drive, output, span, what, orders=(1, 3, 5)):
 
 def fit_transfer(drive, output, span):
     """Gain, a3, a5 and a7 of output = gain x - a3 x^3 - a5 x^5 - a7 x^7 for
-    |x| up to span, the follower's DC transfer with its headroom. The
-    seventh order keeps the small-signal cubic where the headroom bends the
-    ends of the sweep."""
-    gain, third, fifth, seventh = odd_fit(drive, output, span, "transfer", (1, 3, 5, 7))
+    |x| up to span, the follower's DC transfer with its headroom.
+
+    The gain is the slope through the sweep's middle, held while the odd
+    terms are fitted, because at sf_cold the headroom bends the ends enough
+    that a free fit trades the small-signal slope against the cubic term.
+    """
+    drive = numpy.asarray(drive, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    middle = numpy.abs(drive) <= TRANSFER_MIDDLE_V * (1 + 1e-9)
+    if middle.sum() < 3:
+        raise ModelError(f"the transfer holds fewer than 3 points within {TRANSFER_MIDDLE_V:g} V")
+    gain = float(numpy.linalg.lstsq(drive[middle, None], output[middle], rcond=None)[0][0])
+    third, fifth, seventh = odd_fit(drive, output - gain * drive, span, "transfer", (3, 5, 7))
     return gain, -third, -fifth, -seventh
 
 

@@ -109,17 +109,22 @@ def buffer_log():
 
 def test_transfer_fit_finds_the_headroom_terms():
     table = model.read_table(CASES / "model_buffer_transfer.txt", 12)
-    gain, cubic, quintic, septic = model.fit_transfer(table[:, 1], table[:, 3], 0.3)
-    assert gain == pytest.approx(0.96, rel=1e-9)
-    assert cubic == pytest.approx(0.05, rel=1e-6)
-    assert quintic == pytest.approx(0.8, rel=1e-6)
-    assert septic == pytest.approx(3, rel=1e-5)
+    gain, cubic, quintic, septic = model.fit_transfer(table[:, 1], table[:, 3], 0.2)
+    # the middle's slope holds the cubic's share there
+    assert gain == pytest.approx(0.96, rel=1e-4)
+    assert cubic == pytest.approx(0.05, rel=0.1)
+    assert quintic == pytest.approx(0.8, rel=0.2)
+    assert septic == pytest.approx(3, rel=0.5)
+    drive = numpy.linspace(-0.2, 0.2, 41)
+    fitted = gain * drive - cubic * drive ** 3 - quintic * drive ** 5 - septic * drive ** 7
+    exact = 0.96 * drive - 0.05 * drive ** 3 - 0.8 * drive ** 5 - 3 * drive ** 7
+    assert numpy.max(numpy.abs(fitted - exact)) < 1e-6
 
 
 def test_transfer_fit_refuses_a_narrow_sweep():
-    drive = numpy.linspace(-0.2, 0.2, 17)
+    drive = numpy.linspace(-0.15, 0.15, 17)
     with pytest.raises(model.ModelError, match="both ways"):
-        model.fit_transfer(drive, drive, 0.3)
+        model.fit_transfer(drive, drive, 0.2)
 
 
 def test_pair_fit_inverts_the_large_signal_current():
@@ -139,7 +144,7 @@ def test_buffer_parameters_read_the_transfer_and_the_pair(tmp_path):
         (tmp_path / f"buffer_{name}.txt").write_text((CASES / f"model_buffer_{name}.txt").read_text())
     (tmp_path / "switch_ron.txt").write_text((CASES / "model_switch_ron.txt").read_text())
     parameters, buffers, outputs = model.buffer_parameters(tmp_path, buffer_log())
-    assert parameters["S3_QUINTIC"] == pytest.approx(0.8, rel=1e-6)
+    assert parameters["S3_QUINTIC"] == pytest.approx(0.8, rel=0.2)
     assert parameters["S2_PAIR_CUBIC"] == pytest.approx(40, rel=1e-6)
     assert buffers[3] == pytest.approx((0.96, 102, 72e-15))
     switches = model.switch_parameters(tmp_path, outputs)
