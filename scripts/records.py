@@ -319,7 +319,7 @@ def plot_im3sweep(rows, results, output):
     axes.set_xlim(0, 61)
     axes.set_xlabel("Centre of the two tones (MHz)")
     axes.set_ylabel("IM3 (dBc)")
-    axes.set_title("IM3 across the band, real-number model, make im3sweep")
+    axes.set_title("IM3 across the band, model (lines) and transistors (squares)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
