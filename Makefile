@@ -177,13 +177,18 @@ core: all
 # Replica law
 # ----------------------------------------------------------------------------
 # Cutoff at every code and the replica's crossing at every corner and
-# crossing, then the law that centres the calibrated cutoff. Rerun after any
-# change to a section, a buffer, a bank or the drawn cell. FIT_CORNERS may
-# name other points.
+# crossing, then the law and the threshold's constant that centre the
+# calibrated cutoff. Rerun after any change to a section, a buffer, a bank or
+# the drawn cell. The cold points at 1.62 V with passives high and at 1.98 V
+# with passives low hold the supply's ends. FIT_CORNERS may name other points.
 FIT_LIST := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ff_cold_low_supply \
     ss_hot_high_supply ss_cold_high_supply_high_passives \
     ss_minus20_high_supply_high_passives ss_0_high_supply_high_passives \
-    ss_hot_high_supply_typical_passives ff_hot_low_supply_low_passives
+    ss_hot_high_supply_typical_passives ff_hot_low_supply_low_passives \
+    $(CASE_ONE) tt_high_supply_cold_low_passives ss_high_supply_cold_low_passives \
+    sf_high_supply_cold_low_passives tt_low_supply_cold_high_passives \
+    ss_low_supply_cold_high_passives ff_low_supply_cold_high_passives \
+    sf_low_supply_cold_high_passives fs_low_supply_cold_high_passives
 FIT_CORNERS ?= $(SIGNOFF_CORNERS),$(subst $(space),$(comma),$(strip $(FIT_LIST)))
 
 .PHONY: replicafit

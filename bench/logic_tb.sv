@@ -13,7 +13,7 @@ module logic_tb;
     // 9.615 ns high and 9.616 ns low keep every edge on the 1 ps grid.
     localparam int  HIGH_PS     = 9615;
     localparam int  LOW_PS      = 9616;
-    localparam real SUPPLY_V    = 1.8;
+    localparam real SUPPLY_V    = 1.8;     // all but the supply cases
     localparam real FIXED_F     = 1.0e-12;
     localparam real UNIT_F      = 45.0e-15;
     localparam int  RELEASE_PS  = 380;
@@ -22,49 +22,61 @@ module logic_tb;
 
     // Unequal flop delays, so a window of the wrong sign shows.
     localparam real WINDOW_NS   = (HIGH_PS + LOW_PS + STROBE_PS - RELEASE_PS) / 1000.0;
-    localparam real THRESHOLD_V = SUPPLY_V * 12.0 / 19.0;
 
     localparam int  DONE_LIMIT   = 80;
     localparam int  HOLD_CYCLES  = 40;
     localparam int  TIMEOUT      = 200;
     localparam int  RESET_CYCLES = 5;
-    localparam int  CASES        = 17;
+    localparam int  CASES        = 20;
 
     // ------------------------------------------------------------------------
     // Reference
     // ------------------------------------------------------------------------
+    // The model's threshold, from its own function and divider
+    function automatic real threshold_at(input real supply);
+        return assefil_threshold::threshold_voltage(supply, assefil_threshold::REFERENCE_V,
+                                                    assefil_threshold::TOP_UNITS,
+                                                    assefil_threshold::BOTTOM_UNITS,
+                                                    assefil_threshold::REFERENCE_UNITS);
+    endfunction
+
     // The replica's own equation, written in the model's order of operations
     // so that a gap of exactly zero stays zero.
-    function automatic real replica_gap(input real resistance, input real offset, input int code);
+    function automatic real replica_gap(input real supply, input real resistance,
+                                        input real offset, input int code);
         real tau;
         real voltage;
         tau     = resistance * (FIXED_F + UNIT_F * code) * 1.0e9;
-        voltage = SUPPLY_V * (1.0 - $exp(-WINDOW_NS / tau));
-        return voltage - THRESHOLD_V - offset;
+        voltage = supply * (1.0 - $exp(-WINDOW_NS / tau));
+        return voltage - threshold_at(supply) - offset;
     endfunction
 
     // Highest code whose replica crosses within the window, else 0
-    function automatic int expected_code(input real resistance, input real offset);
+    function automatic int expected_code(input real supply, input real resistance,
+                                         input real offset);
         int result;
         result = 0;
         for (int code = 1; code < 32; code++)
-            if (replica_gap(resistance, offset, code) > 0.0) result = code;
+            if (replica_gap(supply, resistance, offset, code) > 0.0) result = code;
         return result;
     endfunction
 
     // Resistance at which the replica crosses at a given code, no offset
-    function automatic real resistance_at(input real crossing);
-        return WINDOW_NS / ($ln(19.0 / 7.0) * (FIXED_F + UNIT_F * crossing) * 1.0e9);
+    function automatic real resistance_at(input real supply, input real crossing);
+        real logarithm;
+        logarithm = $ln(supply / (supply - threshold_at(supply)));
+        return WINDOW_NS / (logarithm * (FIXED_F + UNIT_F * crossing) * 1.0e9);
     endfunction
 
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
-    // Crossing code without offset, comparator offset, and the code held
-    // exactly at the threshold (-1 for none). A tie case sets the offset to
-    // the replica's gap at that code, so the comparator input there is
-    // exactly zero. The model's comparator needs a positive input, so that
-    // bit is cleared.
+    // Crossing code without offset at 1.8 V, comparator offset, supply, and
+    // the code held exactly at the threshold (-1 for none). A tie case sets
+    // the offset to the replica's gap at that code, so the comparator input
+    // there is exactly zero. The model's comparator needs a positive input,
+    // so that bit is cleared. The supply cases keep the nominal replica, whose
+    // code then moves with the threshold's share of the supply.
     function automatic real case_crossing(input int index);
         case (index)
             0:       return -6.0;   // never crosses, code 0
@@ -82,7 +94,18 @@ module logic_tb;
             12:      return 16.3;   // tie at the first bit
             13:      return 1.2;    // tie at code 1
             14:      return 31.4;   // tie at code 31
+            17:      return 22.4;   // nominal replica at 1.62 V
+            18:      return 22.4;   // nominal replica at 1.98 V
+            19:      return 16.3;   // tie at the first bit at 1.98 V
             default: return 12.0;   // offsets
+        endcase
+    endfunction
+
+    function automatic real case_supply(input int index);
+        case (index)
+            17:      return 1.62;
+            18, 19:  return 1.98;
+            default: return SUPPLY_V;
         endcase
     endfunction
 
@@ -99,6 +122,7 @@ module logic_tb;
             12:      return 16;
             13:      return 1;
             14:      return 31;
+            19:      return 16;
             default: return -1;
         endcase
     endfunction
@@ -132,10 +156,11 @@ module logic_tb;
 
     for (genvar index = 0; index < CASES; index++) begin : cases
         localparam int  TIE        = case_tie(index);
-        localparam real RESISTANCE = resistance_at(case_crossing(index));
+        localparam real SUPPLY     = case_supply(index);
+        localparam real RESISTANCE = resistance_at(TIE < 0 ? SUPPLY_V : SUPPLY, case_crossing(index));
         localparam real OFFSET_V   = TIE < 0 ? case_offset_mv(index) / 1000.0
-                                             : replica_gap(RESISTANCE, 0.0, TIE);
-        localparam int  EXPECTED   = expected_code(RESISTANCE, OFFSET_V);
+                                             : replica_gap(SUPPLY, RESISTANCE, 0.0, TIE);
+        localparam int  EXPECTED   = expected_code(SUPPLY, RESISTANCE, OFFSET_V);
 
         logic [4:0] code;
         logic       charge;
@@ -155,7 +180,7 @@ module logic_tb;
         );
 
         assefil_replica #(
-            .SUPPLY_V    (SUPPLY_V),
+            .SUPPLY_V    (SUPPLY),
             .RESISTANCE  (RESISTANCE),
             .FIXED_F     (FIXED_F),
             .UNIT_F      (UNIT_F),
@@ -243,10 +268,10 @@ module logic_tb;
             int misses;
             misses = 0;
             wait (reported == index);
-            $display("case %0d: resistance %.1f ohm, offset %.3f mV, expected %0d, code %0d, done_cycles %0d",
-                     index, RESISTANCE, OFFSET_V * 1000.0, EXPECTED, held_code, done_cycles);
+            $display("case %0d: supply %.2f V, resistance %.1f ohm, offset %.3f mV, expected %0d, code %0d, done_cycles %0d",
+                     index, SUPPLY, RESISTANCE, OFFSET_V * 1000.0, EXPECTED, held_code, done_cycles);
 
-            if (TIE >= 0 && replica_gap(RESISTANCE, OFFSET_V, TIE) != 0.0) begin
+            if (TIE >= 0 && replica_gap(SUPPLY, RESISTANCE, OFFSET_V, TIE) != 0.0) begin
                 $display("miss: case %0d, the replica is not exactly at the threshold at code %0d", index, TIE);
                 misses++;
             end

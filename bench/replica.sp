@@ -33,6 +33,10 @@ Replica timing of the calibrator over codes
 * ----------------------------------------------------------------------------
 vsupply vdd 0 {vdd}
 
+* reference through the source resistance the calibration bench gives it
+vreference reference_source 0 0.9
+rreference reference_source vref 1k
+
 vclock clock_source 0 pulse(0 {vdd} {first - period - edge/2} {edge} {edge}
 + {period/2 - edge} {period})
 rclock clock_source clk_buf 50
@@ -76,7 +80,7 @@ rb4n b4n_source b4n 500
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vdd 0
+xdut clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vref vdd 0
 + calibrator
 
 * logic input and its wire
@@ -85,19 +89,24 @@ ccmp cmp 0 5f
 * ----------------------------------------------------------------------------
 * A second comparator for its input offset
 * ----------------------------------------------------------------------------
-* The inputs sit at the threshold, 12/19 of vdd, and differ by a trial
-* voltage. Each mismatch sample draws this copy afresh, so the spread over
-* samples is the comparator's offset spread.
+* The inputs sit at the threshold that the divider's unit counts give, and
+* differ by a trial voltage. Each mismatch sample draws this copy afresh, so
+* the spread over samples is the comparator's offset spread.
 .param trial = 0
-vnegative negative 0 {vdd*12/19}
-vpositive positive 0 {vdd*12/19 + trial}
+.param top_units = 6
+.param bottom_units = 12
+.param reference_units = 12
+.param conductance_units = {1/top_units + 1/bottom_units + 1/reference_units}
+.param level_offset = {(vdd/top_units + 0.9/reference_units)/conductance_units}
+vnegative negative 0 {level_offset}
+vpositive positive 0 {level_offset + trial}
 voffset_clock offset_clock_source 0 pulse(0 {vdd} 5n {edge} {edge} {period/2 - edge} {period})
 roffset_clock offset_clock_source offset_clock 50
 xoffset positive negative offset_clock offset_out vdd 0 comparator
 coffset offset_out 0 5f
 
 .control
-save v(vdd) v(cmp) v(xdut.replica) v(xdut.threshold) v(xdut.strobe)
+save v(vdd) v(vref) v(cmp) v(xdut.replica) v(xdut.threshold) v(xdut.strobe)
 + v(xdut.release_n) v(offset_out)
 
 * ----------------------------------------------------------------------------

@@ -5,7 +5,8 @@
 
 IVERILOG      := iverilog -g2012 -Wall -Wno-timescale
 PYTHON_EXE    ?= python3
-LOGIC_SOURCES := bench/logic_tb.sv rtl/cal_sar.sv rtl/assefil_replica.sv
+# The replica model comes first, as the bench calls its threshold package.
+LOGIC_SOURCES := rtl/assefil_replica.sv rtl/cal_sar.sv bench/logic_tb.sv
 RESET_SOURCES := bench/reset_tb.sv rtl/cal_sar.sv
 FLOW_GDS      := build/flow/results/sky130hd/cal_sar/base/6_final.gds
 

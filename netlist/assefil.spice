@@ -32,7 +32,9 @@ xclock_logic clk_gated vss vss vdd vdd clk_dig sky130_fd_sc_hd__clkbuf_2
 * ----------------------------------------------------------------------------
 * Calibrator
 * ----------------------------------------------------------------------------
-xcalibrator clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vdd vss
+* The threshold's leg goes to the vref pin, not to vcm, whose resistor
+* would carry its current and lift the output common mode.
+xcalibrator clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vref vdd vss
 + calibrator
 
 * ----------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * ============================================================================
 
 .subckt calibrator clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n
-+ cmp vdd vss
++ cmp vref vdd vss
 
 * ----------------------------------------------------------------------------
 * Release and strobe flops
@@ -49,29 +49,50 @@ xdischarge replica release_n vss vss sky130_fd_pr__nfet_01v8
 + sa=0 sb=0 sd=0 mult=1 m=1
 
 * ----------------------------------------------------------------------------
-* Threshold, 12/19 of VDD
+* Threshold, VDD/2 + 0.225 V
 * ----------------------------------------------------------------------------
-* Long units keep the divider near 25 uA, and all nineteen are alike so the
-* ratio holds at every corner.
-xrt0  vdd rt1       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt1  rt1 rt2       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt2  rt2 rt3       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt3  rt3 rt4       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt4  rt4 rt5       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt5  rt5 rt6       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrt6  rt6 threshold vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb0  threshold rb1 vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb1  rb1 rb2       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb2  rb2 rb3       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb3  rb3 rb4       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb4  rb4 rb5       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb5  rb5 rb6       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb6  rb6 rb7       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb7  rb7 rb8       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb8  rb8 rb9       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb9  rb9 rb10      vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb10 rb10 rb11     vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
-xrb11 rb11 vss      vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+* A leg to vref lowers the threshold's share of the supply as the supply
+* rises, so the replica crosses earlier at high supply, where the followers
+* raise the filter's cutoff (make replicafit sizes the constant). At 1.8 V
+* the threshold is 1.125 V, 0.625 of the supply. All units are alike so the
+* ratios hold at every corner, and long units keep the divider near 30 uA.
+* vref takes 3 to 7 uA from the leg, which must settle before rst_n rises.
+
+* six units to vdd, the share of the supply
+xrtop0 vdd rtop1       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrtop1 rtop1 rtop2     vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrtop2 rtop2 rtop3     vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrtop3 rtop3 rtop4     vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrtop4 rtop4 rtop5     vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrtop5 rtop5 threshold vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+
+* twelve units to vss
+xrbottom0 threshold rbottom1   vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom1 rbottom1 rbottom2    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom2 rbottom2 rbottom3    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom3 rbottom3 rbottom4    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom4 rbottom4 rbottom5    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom5 rbottom5 rbottom6    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom6 rbottom6 rbottom7    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom7 rbottom7 rbottom8    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom8 rbottom8 rbottom9    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom9 rbottom9 rbottom10   vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom10 rbottom10 rbottom11 vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrbottom11 rbottom11 vss       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+
+* twelve units to vref, the constant of 0.225 V
+xrreference0 threshold rreference1      vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference1 rreference1 rreference2    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference2 rreference2 rreference3    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference3 rreference3 rreference4    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference4 rreference4 rreference5    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference5 rreference5 rreference6    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference6 rreference6 rreference7    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference7 rreference7 rreference8    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference8 rreference8 rreference9    vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference9 rreference9 rreference10   vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference10 rreference10 rreference11 vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
+xrreference11 rreference11 vref         vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
 
 * 2 pF against kickback
 xct0 threshold vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1

@@ -12,6 +12,11 @@
 module assefil_model #(
     // replica and comparator
     parameter real SUPPLY_V         = 1.8,
+    parameter real THRESHOLD_V      = assefil_threshold::threshold_voltage(SUPPLY_V,
+                                          assefil_threshold::REFERENCE_V,
+                                          assefil_threshold::TOP_UNITS,
+                                          assefil_threshold::BOTTOM_UNITS,
+                                          assefil_threshold::REFERENCE_UNITS),
     parameter real RESISTANCE       = 9.6e3,
     parameter real FIXED_F          = 1.0e-12,
     parameter real UNIT_F           = 45.0e-15,
@@ -120,6 +125,7 @@ module assefil_model #(
 
     assefil_replica #(
         .SUPPLY_V    (SUPPLY_V),
+        .THRESHOLD_V (THRESHOLD_V),
         .RESISTANCE  (RESISTANCE),
         .FIXED_F     (FIXED_F),
         .UNIT_F      (UNIT_F),

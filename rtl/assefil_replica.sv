@@ -5,8 +5,33 @@
 
 `timescale 1ns / 1ps
 
+// Threshold divider
+// Units to vdd, vss and vref, as in netlist/calibrator.spice. The logic
+// bench's reference calls the same function.
+package assefil_threshold;
+
+    localparam real TOP_UNITS       = 6.0;
+    localparam real BOTTOM_UNITS    = 12.0;
+    localparam real REFERENCE_UNITS = 12.0;
+    localparam real REFERENCE_V     = 0.9;
+
+    function automatic real threshold_voltage(input real supply, input real reference,
+                                              input real top, input real bottom,
+                                              input real leg);
+        return (supply / top + reference / leg) / (1.0 / top + 1.0 / bottom + 1.0 / leg);
+    endfunction
+
+endpackage
+
 module assefil_replica #(
     parameter real SUPPLY_V     = 1.8,
+    parameter real REFERENCE_V  = assefil_threshold::REFERENCE_V,
+    parameter real TOP_UNITS    = assefil_threshold::TOP_UNITS,
+    parameter real BOTTOM_UNITS = assefil_threshold::BOTTOM_UNITS,
+    parameter real LEG_UNITS    = assefil_threshold::REFERENCE_UNITS,
+    // scripts/model.py sets the threshold that the transistors' deck reads.
+    parameter real THRESHOLD_V  = assefil_threshold::threshold_voltage(SUPPLY_V, REFERENCE_V,
+                                      TOP_UNITS, BOTTOM_UNITS, LEG_UNITS),
     parameter real RESISTANCE   = 9.6e3,     // ohm
     parameter real FIXED_F      = 1.0e-12,   // bank at code 0 with its wiring
     parameter real UNIT_F       = 45.0e-15,  // one code step
@@ -59,7 +84,7 @@ module assefil_replica #(
 
     initial begin
         released_at = 0.0;
-        threshold   = SUPPLY_V * 12.0 / 19.0;
+        threshold   = THRESHOLD_V;
     end
 
     always @(posedge release_d) released_at = $realtime;

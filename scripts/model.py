@@ -42,7 +42,6 @@ REPLICA_UNITS = 11
 BITS = 5
 CROSSING_CODES = (0, 1, 2, 4, 8, 16)   # the calibrator's crossings, code 0 and each bit
 CLOCK_NS = 1000.0 / 52.0
-THRESHOLD = 12.0 / 19.0
 REFERENCE_HZ = 1.0e6
 CUBIC_SPAN_V = 0.15                    # per side, the two tones' peak and margin
 BISECTIONS = 14
@@ -352,6 +351,9 @@ def replica_parameters(found, unit, supply):
         raise ModelError(f"calibrator.log: crossings at codes {sorted(crossing_codes)}, "
                          f"expected {list(CROSSING_CODES)}")
     crossing = dict(zip(crossing_codes, crossing_times))
+    # The deck reads the threshold at each crossing.
+    threshold = sum(take(found, "threshold_v", len(CROSSING_CODES), "calibrator.log")) \
+        / len(CROSSING_CODES)
     release = sum(take(found, "release_ns", 4, "calibrator.log")) / 4
     strobe = sum(take(found, "strobe_ns", 2, "calibrator.log")) / 2
     decision = sum(take(found, "decision_ns", 2, "calibrator.log")) / 2
@@ -363,9 +365,9 @@ def replica_parameters(found, unit, supply):
     if not all(code == int(code) and 0 <= code < 2 ** BITS for code in codes):
         raise ModelError(f"calibrator.log: turning codes {codes} are not codes")
 
-    # C = t / (R ln(19/7)) for each crossing time t
+    # C = t / (R ln(VDD / (VDD - Vth))) for each crossing time t
     resistance = REPLICA_UNITS * unit
-    logarithm = math.log(1 / (1 - THRESHOLD))
+    logarithm = math.log(supply / (supply - threshold))
     fixed = crossing[0] * 1e-9 / logarithm / resistance
     if fixed <= 0:
         raise ModelError("calibrator.log: the replica's crossing at code 0 is not positive")
@@ -381,10 +383,11 @@ def replica_parameters(found, unit, supply):
     code = int(codes[nearest])
     bank = fixed + sum(weight for bit, weight in enumerate(bits) if code >> bit & 1)
     tau = resistance * bank * 1e9
-    offset = supply * (1 - math.exp(-windows[nearest] / tau)) - THRESHOLD * supply
+    offset = supply * (1 - math.exp(-windows[nearest] / tau)) - threshold
 
     # UNIT_F, the mean step, is the scale in which the replica adds its bits.
-    parameters = {"SUPPLY_V": supply, "RESISTANCE": resistance, "FIXED_F": fixed,
+    parameters = {"SUPPLY_V": supply, "THRESHOLD_V": threshold,
+                  "RESISTANCE": resistance, "FIXED_F": fixed,
                   "UNIT_F": sum(bits) / (2 ** BITS - 1),
                   **{f"BIT{bit}_F": weight for bit, weight in enumerate(bits)},
                   "OFFSET_V": offset, "RELEASE_NS": release, "STROBE_NS": strobe,

@@ -153,6 +153,14 @@ def test_replica_sees_a_short_bit():
     assert parameters["OFFSET_V"] == pytest.approx(offset_at(parameters, 18, 19.25), abs=1e-12)
 
 
+def test_replica_takes_the_threshold_from_the_deck():
+    found = calibrator("model_calibrator.txt")
+    found["threshold_v"] = [1.0] * len(found["threshold_v"])
+    parameters, _ = model.replica_parameters(found, 874.0, 1.8)
+    assert parameters["THRESHOLD_V"] == pytest.approx(1.0)
+    assert parameters["FIXED_F"] == pytest.approx(9.5 * UNIT * LOGARITHM / math.log(1.8 / 0.8))
+
+
 def test_replica_refuses_a_bit_that_adds_nothing():
     found = calibrator("model_calibrator.txt")
     found["crossing_ns"][found["crossing_code"].index(4)] = 9.5

@@ -13,11 +13,24 @@ FIT = ROOT / "scripts" / "replica_fit.py"
 
 # Filter at 75 MHz at code 3 + 0.6 m, 4% a code, for replica crossings m.
 CROSSINGS = {"cold": 20.0, "typical": 10.0, "hot": 4.0}
+FRACTION = 12 / 19
+SIZE_STEPS = 20.0                      # replica bank at code 0, in steps
 
 
-def write_runs(folder, codes=32, crossings=CROSSINGS):
+def replica_log(crossing, supply):
+    """A replica run at 12/19 of the supply, gaps from the exponential charge."""
+    size = SIZE_STEPS + crossing
+    slope = supply * (1 - FRACTION) * math.log(1 / (1 - FRACTION)) / size
+    low = slope * (crossing - math.floor(crossing))
+    return (f"supply = {supply}\nlevel = {supply * FRACTION}\n"
+            f"crossing_code = {crossing}\n"
+            f"gap_low_mv = {1000 * low}\ngap_high_mv = {1000 * (low - slope)}\n")
+
+
+def write_runs(folder, codes=32, crossings=CROSSINGS, supplies=None, shifts=None):
     for corner, crossing in crossings.items():
-        centre = 3 + 0.6 * crossing
+        supply = (supplies or {}).get(corner, 1.8)
+        centre = 3 + 0.6 * crossing + (shifts or {}).get(corner, 0.0)
         lines = []
         for code in range(codes):
             lines += [f"code {code}",
@@ -28,7 +41,7 @@ def write_runs(folder, codes=32, crossings=CROSSINGS):
         (sweep / "run.log").write_text("\n".join(lines) + "\n")
         replica = folder / "replica" / "replica" / corner
         replica.mkdir(parents=True)
-        (replica / "run.log").write_text(f"crossing_code = {crossing}\n")
+        (replica / "run.log").write_text(replica_log(crossing, supply))
 
 
 def run(folder, *extra):
@@ -63,3 +76,20 @@ def test_short_sweep_fails(tmp_path):
     write_runs(tmp_path, codes=31)
     code, figures, _, error = run(tmp_path)
     assert code != 0 and not figures and "31 cutoffs" in error
+
+
+def test_threshold_follows_the_supply(tmp_path):
+    # The filter needs two codes more at 1.98 V than at 1.62 V, while the
+    # replica crosses at the same code at both.
+    crossings = {"low": 12.0, "high": 12.0, "typical": 12.0}
+    supplies = {"low": 1.62, "high": 1.98, "typical": 1.8}
+    shifts = {"low": -1.0, "high": 1.0}
+    write_runs(tmp_path, crossings=crossings, supplies=supplies, shifts=shifts)
+    code, figures, text, _ = run(tmp_path, "--margin", "0", "--fraction", str(FRACTION))
+    assert code == 0
+    assert figures["threshold_constant_v"] > 0.05
+    assert figures["worst_error_pct"] <= 4.1
+    assert "distance" in text and "residual" in text
+    # Vth = k VDD + c holds 12/19 of the supply at 1.8 V.
+    slope = figures["threshold_slope"]
+    assert abs(slope * 1.8 + figures["threshold_constant_v"] - 1.8 * FRACTION) < 0.002

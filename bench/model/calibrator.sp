@@ -53,6 +53,10 @@ Assefil calibrator bench for the model
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* reference through the source resistance the calibration bench gives it
+vreference reference_source 0 0.9
+rreference reference_source vref 1k
+
 * ----------------------------------------------------------------------------
 * Clock through the top level's gate and buffer
 * ----------------------------------------------------------------------------
@@ -107,19 +111,21 @@ rb4n b4n_source b4n 200
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vdd vss
+xdut clk_buf charge strobe_en b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n cmp vref vdd vss
 + calibrator
 
 * logic input and its wire
 ccmp cmp 0 5f
 
 .control
-save v(vdd) v(clk_buf) v(cmp) v(xdut.replica) v(xdut.strobe) v(xdut.release_n)
+save v(vdd) v(clk_buf) v(cmp) v(xdut.replica) v(xdut.threshold) v(xdut.strobe)
++ v(xdut.release_n)
 
 * ----------------------------------------------------------------------------
 * Crossing at code 0 and at each single bit
 * ----------------------------------------------------------------------------
-* Time from release to 12/19 of the supply, in both trials of four runs.
+* Time from release to the threshold, in both trials of four runs, and the
+* threshold there.
 * The comparator's kickback at a strobe delays any later crossing by a few
 * tenths of a nanosecond, which is not the bank's, so each crossing is taken
 * before any strobe, and the two runs of single bits keep the comparator
@@ -143,7 +149,6 @@ repeat 4
   tran 20p 165n 0 50p
   meas tran supply find v(vdd) at=1n
   let half = supply/2
-  let level = supply*12/19
   meas tran clock_one when v(clk_buf)=$&half rise=4
   meas tran clock_two when v(clk_buf)=$&half rise=5
   meas tran clock_three when v(clk_buf)=$&half rise=6
@@ -158,11 +163,13 @@ repeat 4
   * first trial
   if $history lt 31
     meas tran release_first when v(xdut.release_n)=$&half fall=1 td=$&clock_one
-    meas tran cross_first when v(xdut.replica)=$&level rise=1 td=$&release_first
+    meas tran cross_first when v(xdut.replica)=v(xdut.threshold) rise=1 td=$&release_first
+    meas tran level_first find v(xdut.threshold) at=$&cross_first
     let crossing_ns = 1e9*(cross_first - release_first)
     echo "replica at code $history"
     echo "crossing_code = $history"
     echo "crossing_ns = $&crossing_ns"
+    echo "threshold_v = $&level_first"
     set crossing{$history} = "$&crossing_ns"
     let limit = clock_three
     if $strobing[$index] eq 1
@@ -185,11 +192,13 @@ repeat 4
     set strobe_ns = "$&strobe_ns"
   end
   if $trial lt 31
-    meas tran cross_time when v(xdut.replica)=$&level rise=1 td=$&release_time
+    meas tran cross_time when v(xdut.replica)=v(xdut.threshold) rise=1 td=$&release_time
+    meas tran level_time find v(xdut.threshold) at=$&cross_time
     let crossing_ns = 1e9*(cross_time - release_time)
     echo "replica at code $trial"
     echo "crossing_code = $trial"
     echo "crossing_ns = $&crossing_ns"
+    echo "threshold_v = $&level_time"
     set crossing{$trial} = "$&crossing_ns"
     if ($strobing[$index] eq 1) and (cross_time gt strobe_time)
       echo "Error: code $trial crosses after its strobe"
@@ -234,9 +243,9 @@ set codes = ( "$&below" "$&above" )
 * The clock period between edges 5 and 6 is searched for the point where the
 * decision turns, six halvings from 0.5 ns either side of the window that
 * the weights give at the first code, then five from 0.25 ns either side at
-* the second, moved by what the first found. The replica less 12/19 of the
-* supply at the strobe there is the comparator's offset as the search sees
-* it, kickback included.
+* the second, moved by what the first found. The replica less the threshold
+* at the strobe there is the comparator's offset as the search sees it,
+* kickback included.
 set halvings = ( 6 5 )
 set spans = ( 0.5e-9 0.25e-9 )
 set shift = 0
@@ -273,9 +282,10 @@ foreach code $codes
     meas tran clock_seven when v(clk_buf)=$&half rise=10
     meas tran strobe_time when v(xdut.strobe)=$&half rise=1 td=$&clock_six
     meas tran at_strobe find v(xdut.replica) at=$&strobe_time
+    meas tran level_strobe find v(xdut.threshold) at=$&strobe_time
     let read_time = clock_seven - 0.3e-9
     meas tran decision find v(cmp) at=$&read_time
-    let gap = 1000*(at_strobe - supply*12/19)
+    let gap = 1000*(at_strobe - level_strobe)
     if decision gt half
       set high = $middle
       set gap_high = "$&gap"

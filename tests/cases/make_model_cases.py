@@ -64,6 +64,10 @@ write("model_section.txt", columns)
 # 19.17 ns lies between 18.5 and 19.5 ns. The transistors turn at 18.45 ns
 # at the lower code and at 19.25 ns at the upper one. In the second log bit 4
 # holds eight units, so the search keeps it and turns between codes 17 and 18.
+# The threshold at each crossing is 12/19 of 1.8 V.
+THRESHOLD_V = 1.8 * 12 / 19
+
+
 def calibrator_log(name, units, turning):
     crossing = {code: 9.5 + sum(units[bit] for bit in range(5) if code >> bit & 1)
                 for code in (0, 1, 2, 4, 8, 16)}
@@ -74,14 +78,14 @@ def calibrator_log(name, units, turning):
                   f"flops in run {index}", "release_ns = 0.36"]
         if history < 31:
             lines += [f"replica at code {history}", f"crossing_code = {history}",
-                      f"crossing_ns = {crossing[history]:.4f}"]
+                      f"crossing_ns = {crossing[history]:.4f}", f"threshold_v = {THRESHOLD_V}"]
         if strobing:
             decision = 0.4 if trial == 0 else 0.5
             lines += [f"comparator from code {history} to code {trial}", "strobe_ns = 0.30",
                       f"decision_ns = {decision}"]
         if trial < 31:
             lines += [f"replica at code {trial}", f"crossing_code = {trial}",
-                      f"crossing_ns = {crossing[trial]:.4f}"]
+                      f"crossing_ns = {crossing[trial]:.4f}", f"threshold_v = {THRESHOLD_V}"]
     lines.append(f"estimated_code = {turning}")
     for code, window, offset in ((turning, 18.45, -0.5), (turning + 1, 19.25, -0.2)):
         lines += [f"turning at code {code}", f"turning_code = {code}",
