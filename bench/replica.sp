@@ -168,6 +168,7 @@ let after = strobe_time + 5e-9
 meas tran quiet find v(xdut.threshold) at=$&before
 meas tran top max v(xdut.threshold) from=$&strobe_time to=$&after
 meas tran bottom min v(xdut.threshold) from=$&strobe_time to=$&after
+meas tran reference_level find v(vref) at=$&strobe_time
 let after = $first + 4.5*$period
 meas tran empty_time when v(xdut.release_n)=$&half rise=1 td=$&after
 let full_time = empty_time + $period
@@ -177,6 +178,9 @@ let gap = difference - level
 set low_gap = "$&gap"
 let next = 1000*residue
 set left = "$&next"
+* The leg's current flows back into the reference through its 1 kOhm.
+let next = 1000*(reference_level - 0.9)
+set reference_ua = "$&next"
 let next = (strobe_time - release_time)*1e9
 set window = "$&next"
 let next = 1000*abs(top - quiet)
@@ -211,6 +215,7 @@ let agree = $low_agree + high_agree
 echo "crossing_code = $&crossing"
 echo "window_ns = $window"
 echo "kickback_mv = $kick"
+echo "reference_current_ua = $reference_ua"
 echo "replica_discharged_mv = $left"
 echo "gap_low_mv = $&low_mv"
 echo "gap_high_mv = $&high_mv"

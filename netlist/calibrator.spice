@@ -55,8 +55,9 @@ xdischarge replica release_n vss vss sky130_fd_pr__nfet_01v8
 * rises, so the replica crosses earlier at high supply, where the followers
 * raise the filter's cutoff (make replicafit sizes the constant). At 1.8 V
 * the threshold is 1.125 V, 0.625 of the supply. All units are alike so the
-* ratios hold at every corner, and long units keep the divider near 30 uA.
-* vref takes 3 to 7 uA from the leg, which must settle before rst_n rises.
+* ratios hold at every corner, and long units keep the divider near 33 uA
+* at tt. vref sinks 3 to 9 uA from the leg and must settle before rst_n
+* rises.
 
 * six units to vdd, the share of the supply
 xrtop0 vdd rtop1       vss sky130_fd_pr__res_high_po W=2 L=20 mult=1 m=1
