@@ -81,13 +81,15 @@ codesweep: all
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges
 # ----------------------------------------------------------------------------
-# The benches run once at each crossing, outside CI; the rows' figures land
-# in build/crossings/spec/table.md and values.csv. A row missed at any
+# The benches run once at each crossing, outside CI. The rows' figures land
+# in spec/table.md and values.csv under CROSSING_OUT. A row missed at any
 # crossing makes the target fail, after the table.
 #
 # The grid is every process corner at 1.62 and 1.98 V, -40 and 85 C, with
 # the passives low and high together. Three more points sit between the
-# corners, and eight split the resistors from the capacitors. CROSSING_BENCHES may name fewer benches for a shorter run.
+# corners, and eight split the resistors from the capacitors.
+# CROSSING_BENCHES may name fewer benches, and CROSSING_OUT another folder.
+
 comma := ,
 space := $(subst ,, )
 GRID_TT := tt_low_supply_cold_low_passives tt_low_supply_cold_high_passives \
@@ -125,12 +127,13 @@ CROSSINGS := $(subst $(space),$(comma),$(strip $(GRID_LIST) $(BETWEEN_LIST) $(SP
 SIGNOFF_CORNERS := tt,slow_cold,slow_hot,fast_cold
 CROSSING_BENCHES := section switch replica headroom calibration twotone loop
 JOBS ?= 4
+CROSSING_OUT ?= build/crossings
 
 .PHONY: crossings
 crossings: all
 	@status=0; signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner tt,$(CROSSINGS) \
-	    --samples 0 -j $(JOBS) --out build/crossings || status=$$?; \
-	cat build/crossings/spec/table.md; exit $$status
+	    --samples 0 -j $(JOBS) --out $(CROSSING_OUT) || status=$$?; \
+	cat $(CROSSING_OUT)/spec/table.md; exit $$status
 
 # Calibration over eight mismatch samples at the crossings of the highest
 # and the lowest cutoff, seed 11. HIGHEST and LOWEST follow the last run of

@@ -93,9 +93,9 @@ ccmp cmp 0 5f
 * differ by a trial voltage. Each mismatch sample draws this copy afresh, so
 * the spread over samples is the comparator's offset spread.
 .param trial = 0
-.param top_units = 6
-.param bottom_units = 12
-.param reference_units = 12
+.param top_units = 12
+.param bottom_units = 24
+.param reference_units = 24
 .param conductance_units = {1/top_units + 1/bottom_units + 1/reference_units}
 .param level_offset = {(vdd/top_units + 0.9/reference_units)/conductance_units}
 vnegative negative 0 {level_offset}

@@ -10,9 +10,9 @@
 // bench's reference calls the same function.
 package assefil_threshold;
 
-    localparam real TOP_UNITS       = 6.0;
-    localparam real BOTTOM_UNITS    = 12.0;
-    localparam real REFERENCE_UNITS = 12.0;
+    localparam real TOP_UNITS       = 12.0;
+    localparam real BOTTOM_UNITS    = 24.0;
+    localparam real REFERENCE_UNITS = 24.0;
     localparam real REFERENCE_V     = 0.9;
 
     function automatic real threshold_voltage(input real supply, input real reference,
