@@ -138,8 +138,8 @@ crossings: all
 # Calibration over eight mismatch samples at the crossings of the highest
 # and the lowest cutoff, seed 11. HIGHEST and LOWEST follow the last run of
 # make crossings.
-HIGHEST ?= $(CASE_ONE)
-LOWEST  ?= sf_hot
+HIGHEST ?= fs_low_supply_cold_high_passives
+LOWEST  ?= ff_high_supply_hot_low_passives
 MISMATCH_SAMPLES := 8
 
 .PHONY: crossings-mismatch

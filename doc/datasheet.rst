@@ -16,8 +16,11 @@ a broadband powerline modem, passes signals up to 60 MHz and cuts the first
 image at 148 MHz.
 
 Each half of the differential path is a single-ended cascade of three
-unity-gain Sallen-Key sections, with Q of 0.518, 0.707 and 1.932, lowest
-first. The two halves are matched, so no common-mode feedback is needed.
+unity-gain Sallen-Key sections, designed for Q of 0.518, 0.707 and 1.932,
+lowest first. As simulated at the five sign-off corners they reach
+Q_S1_RANGE, Q_S2_RANGE and Q_S3_RANGE (section 5.3). S3 falls short of its
+Q for the reason derived in section 5.4, and S1 and S2 are retuned around
+it. The two halves are matched, so no common-mode feedback is needed.
 Every section holds two res_high_po resistors, two switched cap_mim_m3_1
 banks and one closed-loop unity-gain buffer. The buffer is a
 feedback-linearised follower: a source-coupled nfet_01v8_lvt pair with a
@@ -25,8 +28,10 @@ pfet_01v8 mirror load and an nfet_01v8 tail, with its output tied to its
 inverting input.
 
 At start-up a replica RC, built from the filter's resistor and capacitor
-units, is charged for one period of the 52 MHz clock and compared with
-12/19 of the supply by a StrongARM comparator. The replica's law against
+units, is charged for one period of the 52 MHz clock and compared by a
+StrongARM comparator with a threshold of VDD/2 + vref/4. The threshold's
+share of the supply falls as the supply rises, which follows the rise of
+the filter's cutoff with the supply (section 4.2). The replica's law against
 the code is fitted to the filter's simulated cutoff (section 4.2). A
 successive-approximation search in SystemVerilog sets the shared 5-bit
 code bit by bit and raises done. The clock to the calibrator and the logic is then gated off.
@@ -42,7 +47,7 @@ loop.
                                  code[4:0] to 12 banks, nbias to 6 tails
     ibias --[bias]-- nbias
     clk --[clock gate, done]--+--[release flop]--[replica R and bank]--+
-                              |       12/19 vdd, 2 pF ------------------+--[StrongARM]-- cmp
+                              |  vdd/2 + vref/4, 2 pF ------------------+--[StrongARM]-- cmp
                               +--[strobe flop]------------------------------------ strobe
     cmp --> [cal_sar] --> code[4:0], charge, strobe_en, done
 
@@ -73,7 +78,9 @@ strobe_en and done from clk_dig and cmp.
      - Bias current, 100 uA into the pin
    * - vref
      - input
-     - 0.9 V common-mode reference
+     - 0.9 V common-mode reference and the threshold's constant. It sinks
+       1.4 to 4.5 uA from the threshold divider, and must be settled
+       before rst_n rises. The benches drive it through 1 kOhm
    * - clk
      - input
      - 52 MHz calibration clock
@@ -120,8 +127,8 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
    * - buffer_s3
      - xschem, drawn
      - Follower of S3. Pair 800 um at L 0.3 in deep n-well with its body at
-       its source, mirror 1500 um a side at L 0.2, tail of 45 bias diodes
-       (4.5 mA) in three devices
+       its source, mirror of pfet_01v8_lvt 920 um a side at L 0.5, tail of
+       45 bias diodes (4.5 mA) in three devices
    * - capbank_s1c1 to capbank_s3c2
      - xschem
      - One sheet a bank with bus-named units. C(code) = C(0) (1 + s
@@ -153,7 +160,7 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
    * - calibrator
      - SPICE
      - Release and strobe flops, replica, discharge switch, threshold
-       divider and comparator
+       divider of 12, 24 and 24 units to vdd, vss and vref, and comparator
    * - assefil
      - SPICE
      - Filter, calibrator, bias, vcm, clock gate and code drivers
@@ -209,7 +216,10 @@ Q over the code against the followers' input (section 5.3).
 
 The filter passes signal whenever it is biased, and calibration only sets
 the code of its banks. After power-up, with ibias, vref and the 52 MHz
-clock present, rst_n is held low and then released. The logic runs one
+clock present, rst_n is held low and then released. vref must be settled
+and the supply at its operating value when rst_n rises, since the
+threshold follows both. The code is not followed when the supply moves
+after done. The logic runs one
 trial a bit, from bit 4 down to bit 0, and raises done after the last
 decision. done gates the clock off, and the code then stays fixed until
 the next reset. The edges below count rising edges of clk after the
@@ -247,27 +257,35 @@ The release flop opens the discharge switch on one rising edge and the
 strobe flop fires the comparator on the next. Both are the same kit cell
 on the same buffered clock, so the logic's delays never enter the charge
 window. The replica is eleven resistor units and its own bank. The
-threshold divider is nineteen equal units with 2 pF against the
-comparator's kickback, and because the replica charges from the same
-supply the decision does not depend on VDD. The search takes 23 cycles of
-the 52 MHz clock from the release of rst_n to done, and the code then
-stays fixed.
+threshold divider has 12, 24 and 24 equal units to vdd, vss and vref, with
+2 pF against the comparator's kickback, and gives VDD/2 + vref/4, 1.125 V
+at 1.8 V. The search takes 23 cycles of the 52 MHz clock from the release
+of rst_n to done, and the code then stays fixed.
 
-The followers' input capacitance and gain error make the filter's
+The replica's charge time is set by its RC and by the threshold's share
+of the supply, which is 0.639 at 1.62 V and 0.614 at 1.98 V. The filter's
+cutoff at equal code rises 4 to 5% over the supply, mostly through the
+followers' gain error and the sections' Q (notes, section 1.17), so the
+replica crosses earlier at high supply and the search takes a higher code.
+The followers' input capacitance and gain error also make the filter's
 cutoff fall faster with the code than the banks' capacitance alone would,
-and their share does not follow the R and MIM corners. The replica's law is therefore fitted to the filter. ``make
-replicafit`` runs the code sweep (cutoff at every code) and the replica
-bench at the five sign-off corners and the twelve other crossings of
-section 6, with core_q193 extracted, and scripts/replica_fit.py finds the
-law m' = alpha + beta m of the replica's crossing code m that keeps the
-calibrated cutoff nearest 75 MHz at every point, with each point's code
-moved 0.2 step either way for offsets. The fit on the extracted filter
-gave alpha -0.21 and beta 1.355, with a worst error of 5.51%. The
-replica's fixed part is 20.4 of its steps. Sized by simulation, it crosses
-at codes 13.18, 26.46 and 5.04 at tt, slow_cold and slow_hot, against
-13.21, 26.45 and 5.02 from the fit, and within 0.03 step of the fit at all
-sixteen points. Any change to a section, a buffer, a bank or the drawn
-cell needs the fit again.
+and their share does not follow the R and MIM corners. The replica's law
+is therefore fitted to the filter. ``make replicafit`` runs the code sweep
+(cutoff at every code) and the replica bench at 25 points, the five
+sign-off corners and twenty crossings of section 6, with core_q193
+extracted. scripts/replica_fit.py finds the law m' = alpha + beta m of the
+replica's crossing code m and the threshold's constant c together, such
+that the calibrated cutoff stays nearest 75 MHz at every point, with each
+point's code moved 0.2 step either way for offsets. The fit gave alpha
+-0.06, beta 1.000 and c 0.230 V, built as 0.225 V, with a worst error of
+4.31% on the filter before the S3 mirror of section 3. The replica's fixed
+plate is 24.170 um and its unit 5.230 um. It crosses within 0.06 step of
+the law at all 25 points. On the final filter the same replica puts the
+25 points at -1.69 to +3.65% from 75 MHz, and the crossings sit -0.84 to
++1.56 steps from each point's continuous 75 MHz code, +0.10 on average.
+A fit on the final filter alone would give c of 0.195 V and 2.38%, and was
+not built. Any change to a section, a buffer, a bank or the drawn cell
+needs the fit again.
 
 The plot below shows the filter's cutoff at every code at tt and at the
 two slow corners, with the code that the calibration chose, from the
@@ -520,133 +538,563 @@ specification's stretch goals are missed: IM3 -48.2 dBc at sf_cold
 against -55 dBc, and noise 24.9 nV/rtHz at tt and 29.3 at slow_hot
 against 20 nV/rtHz.
 
+5.4 Q ceiling of a unity-gain section
+-------------------------------------
+
+With a follower of gain K and output resistance Rout, a Sallen-Key
+section's damping gains e R1 C1, with e = (1 - K) + Rout/R1. Its Q is then
+
+  Q = sqrt(n r) / ((1 + n) + e r)
+
+with n = R2/R1 and r = C1/C2. Q is highest at r = (1 + n)/e, where it is
+sqrt(n/(1 + n)) / (2 sqrt(e)), and C2 cannot fall below the follower's
+input capacitance. The table below gives S3's figures at the five
+sign-off corners, from the bench model's block runs on the final design
+(``signoff sim signoff/assefil.toml model --corner tt,slow_cold,slow_hot,
+fast_cold,sf_cold --samples 0``, schematic followers and extracted
+core_q193), with n = 1. C2 is the bank's share plus the follower's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 12 10 12 14 12 14
+
+   * - Corner
+     - 1 - K
+     - Rout (Ohm)
+     - Input (fF)
+     - e
+     - Ceiling
+     - C1/C2 for it
+     - C1/C2 built
+     - Q from the formula
+   * - tt
+     - 0.0384
+     - 25.5
+     - 367
+     - 0.0675
+     - 1.361
+     - 29.6
+     - 12.2 to 12.7
+     - 1.237 to 1.247
+   * - slow_cold
+     - 0.0413
+     - 24.1
+     - 376
+     - 0.0744
+     - 1.296
+     - 26.9
+     - 11.6 to 12.5
+     - 1.189 to 1.207
+   * - slow_hot
+     - 0.0416
+     - 29.4
+     - 364
+     - 0.0706
+     - 1.331
+     - 28.3
+     - 11.2 to 13.1
+     - 1.198 to 1.238
+   * - fast_cold
+     - 0.0364
+     - 21.6
+     - 376
+     - 0.0657
+     - 1.379
+     - 30.4
+     - 11.2 to 13.8
+     - 1.223 to 1.278
+   * - sf_cold
+     - 0.0435
+     - 23.3
+     - 381
+     - 0.0754
+     - 1.288
+     - 26.5
+     - 10.5 to 12.3
+     - 1.160 to 1.198
+
+The ceiling is 1.29 to 1.38, against the 1.932 wanted, and the built
+ratio of 10 to 14 gives 1.16 to 1.28 by the formula, close to the section
+bench's Q_S3_RANGE. Reaching 1.932 needs e below 0.034, half of today's,
+at a C1/C2 of about 60, which with C2 at the follower's input takes C1 to
+about 22 pF. Any capacitance added to S3's C2 at equal R lowers its Q
+further, so where the followers' input share is to shrink, S1's C2 comes
+first.
+
 6. Crossings
 ============
 
 ``make crossings`` runs every bench once, outside CI, at the crossings of
-the specification's ranges below, from bench/crossings.toml, which
-includes signoff/assefil.toml (S3 extracted) and adds these corners. The
-command was ``make crossings JOBS=6``
-(``signoff sim bench/crossings.toml section switch replica headroom
-calibration twotone loop --corner ... --samples 0``) on the banks of
-section 3, and the figures below are from that run. sf_cold, the crossing
-that failed worst on the first filter, is a sign-off corner (section 5).
-The first six crossings are the ends of the ranges, and the last five are
-passives against transistors between them, added when the replica's law
-was reviewed.
+the specification's ranges, from bench/crossings.toml, which includes
+signoff/assefil.toml (S3 extracted) and adds the points. The grid is every
+process corner (tt, ss, ff, sf and fs) at 1.62 and 1.98 V and at -40 and
+85 C, with the passives low and high together, 40 points that hold four
+sign-off corners. Three points between the corners, eight points that
+split the resistors from the capacitors at ss hot and ff cold, and tt make
+52. Case 1 of the design review's section 5 (fs, 1.98 V, -40 C, passives
+low) is fs_high_supply_cold_low_passives.
+
+The session ran the target in two parts on the final design,
+``make crossings CROSSING_BENCHES="calibration replica" JOBS=5`` and
+``make crossings CROSSING_BENCHES="section headroom switch loop" JOBS=8``,
+each with its own CROSSING_OUT. The two-tone bench was not run at the
+crossings. It runs at the five sign-off corners in CI (section 5.2). The
+table below gives the calibration and the replica at every point, sorted
+as the Makefile lists them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 24 7 11 9 10 10 10
+   :widths: 30 22 6 9 9 8 8 8
 
-   * - Crossing
+   * - Point
      - Process, supply, temperature, passives
      - Code
+     - Replica crossing
      - Cutoff (MHz)
      - Droop (dB)
-     - IM3 (dBc)
-     - Loop (GHz)
-     - Headroom (mV)
-   * - sf_hot
-     - sf, 1.62 V, 85 C, high
+     - Image (dB)
+     - Output common mode (V)
+   * - tt
+     - tt, 1.8 V, 27 C, typical
+     - 13
+     - 13.46
+     - 74.72
+     - -0.81
+     - 32.4
+     - 0.915
+   * - tt_low_supply_cold_low_passives
+     - tt, 1.62 V, -40 C, low
+     - 25
+     - 24.76
+     - 75.75
+     - -1.10
+     - 31.6
+     - 0.881
+   * - tt_low_supply_cold_high_passives
+     - tt, 1.62 V, -40 C, high
+     - 5
+     - 5.34
+     - 76.22
+     - -0.20
+     - 29.5
+     - 0.881
+   * - tt_low_supply_hot_low_passives
+     - tt, 1.62 V, 85 C, low
+     - 22
+     - 22.45
+     - 75.02
+     - -1.29
+     - 32.8
+     - 0.907
+   * - tt_low_supply_hot_high_passives
+     - tt, 1.62 V, 85 C, high
      - 4
-     - 72.96
-     - 0.02
-     - -62.4
-     - 1.13
-     - 278
-   * - fs_cold
-     - fs, 1.62 V, -40 C, low
-     - 26
-     - 73.56
-     - -0.84
-     - -61.4
-     - 1.34
-     - 161
-   * - fs_hot
-     - fs, 1.62 V, 85 C, high
+     - 4.09
+     - 74.50
+     - -0.35
+     - 31.5
+     - 0.906
+   * - tt_high_supply_cold_low_passives
+     - tt, 1.98 V, -40 C, low
+     - 28
+     - 27.97
+     - 75.25
+     - -1.47
+     - 33.1
+     - 0.923
+   * - tt_high_supply_cold_high_passives
+     - tt, 1.98 V, -40 C, high
+     - 7
+     - 7.26
+     - 75.42
+     - -0.52
+     - 31.5
+     - 0.922
+   * - tt_high_supply_hot_low_passives
+     - tt, 1.98 V, 85 C, low
+     - 25
+     - 25.57
+     - 73.75
+     - -1.55
+     - 34.8
+     - 0.947
+   * - tt_high_supply_hot_high_passives
+     - tt, 1.98 V, 85 C, high
+     - 5
+     - 5.84
+     - 74.75
+     - -0.69
+     - 32.3
+     - 0.947
+   * - slow_cold
+     - ss, 1.62 V, -40 C, low
+     - 25
+     - 25.05
+     - 75.51
+     - -1.04
+     - 31.5
+     - 0.878
+   * - ss_low_supply_cold_high_passives
+     - ss, 1.62 V, -40 C, high
+     - 5
+     - 5.49
+     - 76.56
+     - -0.30
+     - 29.4
+     - 0.878
+   * - ss_low_supply_hot_low_passives
+     - ss, 1.62 V, 85 C, low
+     - 22
+     - 22.72
+     - 75.17
+     - -1.33
+     - 32.6
+     - 0.901
+   * - slow_hot
+     - ss, 1.62 V, 85 C, high
      - 4
-     - 73.89
-     - -0.28
-     - -66.4
-     - 1.09
-     - 216
+     - 4.23
+     - 75.12
+     - -0.52
+     - 31.3
+     - 0.901
+   * - ss_high_supply_cold_low_passives
+     - ss, 1.98 V, -40 C, low
+     - 28
+     - 28.37
+     - 75.72
+     - -1.59
+     - 32.9
+     - 0.917
+   * - ss_cold_high_supply_high_passives
+     - ss, 1.98 V, -40 C, high
+     - 7
+     - 7.41
+     - 76.14
+     - -0.69
+     - 31.3
+     - 0.916
+   * - ss_high_supply_hot_low_passives
+     - ss, 1.98 V, 85 C, low
+     - 25
+     - 25.83
+     - 74.18
+     - -1.69
+     - 34.5
+     - 0.940
+   * - ss_hot_high_supply
+     - ss, 1.98 V, 85 C, high
+     - 5
+     - 5.97
+     - 75.51
+     - -0.91
+     - 32.1
+     - 0.939
+   * - ff_cold_low_supply
+     - ff, 1.62 V, -40 C, low
+     - 24
+     - 24.49
+     - 76.49
+     - -1.05
+     - 31.0
+     - 0.884
+   * - ff_low_supply_cold_high_passives
+     - ff, 1.62 V, -40 C, high
+     - 5
+     - 5.19
+     - 75.33
+     - -0.01
+     - 29.8
+     - 0.884
+   * - ff_hot_low_supply_low_passives
+     - ff, 1.62 V, 85 C, low
+     - 22
+     - 22.28
+     - 74.49
+     - -1.12
+     - 33.1
+     - 0.913
    * - ff_hot_low_supply
      - ff, 1.62 V, 85 C, high
      - 4
-     - 71.77
-     - 0.32
-     - -68.4
-     - 1.13
-     - 278
-   * - ff_cold_low_supply
-     - ff, 1.62 V, -40 C, low
-     - 26
-     - 72.09
-     - -0.30
-     - -61.9
-     - 1.40
-     - 217
-   * - ss_hot_high_supply
-     - ss, 1.98 V, 85 C, high
+     - 4.00
+     - 73.52
+     - -0.10
+     - 31.9
+     - 0.913
+   * - fast_cold
+     - ff, 1.98 V, -40 C, low
+     - 27
+     - 27.83
+     - 75.95
+     - -1.40
+     - 32.5
+     - 0.930
+   * - ff_high_supply_cold_high_passives
+     - ff, 1.98 V, -40 C, high
+     - 7
+     - 7.13
+     - 74.39
+     - -0.25
+     - 31.8
+     - 0.929
+   * - ff_high_supply_hot_low_passives
+     - ff, 1.98 V, 85 C, low
+     - 25
+     - 25.38
+     - 73.15
+     - -1.32
+     - 35.1
+     - 0.958
+   * - ff_high_supply_hot_high_passives
+     - ff, 1.98 V, 85 C, high
+     - 5
+     - 5.73
+     - 73.75
+     - -0.40
+     - 32.7
+     - 0.957
+   * - sf_cold
+     - sf, 1.62 V, -40 C, low
+     - 25
+     - 24.97
+     - 75.05
+     - -0.81
+     - 31.8
+     - 0.870
+   * - sf_low_supply_cold_high_passives
+     - sf, 1.62 V, -40 C, high
+     - 5
+     - 5.54
+     - 75.11
+     - 0.07
+     - 29.7
+     - 0.870
+   * - sf_low_supply_hot_low_passives
+     - sf, 1.62 V, 85 C, low
+     - 22
+     - 22.54
+     - 74.61
+     - -1.08
+     - 32.7
+     - 0.897
+   * - sf_hot
+     - sf, 1.62 V, 85 C, high
      - 4
-     - 77.91
-     - -1.09
-     - -69.7
-     - 1.10
-     - 240
-   * - ss_cold_high_supply_high_passives
-     - ss, 1.98 V, -40 C, high
-     - 6
-     - 77.88
-     - -0.82
-     - -65.8
-     - 1.39
-     - 198
+     - 4.16
+     - 73.91
+     - -0.16
+     - 31.5
+     - 0.896
+   * - sf_high_supply_cold_low_passives
+     - sf, 1.98 V, -40 C, low
+     - 28
+     - 28.04
+     - 75.04
+     - -1.30
+     - 33.0
+     - 0.914
+   * - sf_high_supply_cold_high_passives
+     - sf, 1.98 V, -40 C, high
+     - 7
+     - 7.18
+     - 75.14
+     - -0.38
+     - 31.4
+     - 0.913
+   * - sf_high_supply_hot_low_passives
+     - sf, 1.98 V, 85 C, low
+     - 25
+     - 25.61
+     - 73.59
+     - -1.40
+     - 34.6
+     - 0.939
+   * - sf_high_supply_hot_high_passives
+     - sf, 1.98 V, 85 C, high
+     - 5
+     - 5.87
+     - 74.53
+     - -0.57
+     - 32.2
+     - 0.938
+   * - fs_cold
+     - fs, 1.62 V, -40 C, low
+     - 25
+     - 24.65
+     - 75.89
+     - -1.25
+     - 31.8
+     - 0.892
+   * - fs_low_supply_cold_high_passives
+     - fs, 1.62 V, -40 C, high
+     - 5
+     - 5.26
+     - 76.58
+     - -0.35
+     - 29.6
+     - 0.891
+   * - fs_low_supply_hot_low_passives
+     - fs, 1.62 V, 85 C, low
+     - 22
+     - 22.38
+     - 75.08
+     - -1.42
+     - 33.0
+     - 0.917
+   * - fs_hot
+     - fs, 1.62 V, 85 C, high
+     - 4
+     - 4.03
+     - 74.73
+     - -0.50
+     - 31.7
+     - 0.917
+   * - fs_high_supply_cold_low_passives
+     - fs, 1.98 V, -40 C, low
+     - 28
+     - 27.92
+     - 75.32
+     - -1.61
+     - 33.3
+     - 0.931
+   * - fs_high_supply_cold_high_passives
+     - fs, 1.98 V, -40 C, high
+     - 7
+     - 7.09
+     - 75.53
+     - -0.62
+     - 31.7
+     - 0.930
+   * - fs_high_supply_hot_low_passives
+     - fs, 1.98 V, 85 C, low
+     - 25
+     - 25.52
+     - 73.78
+     - -1.68
+     - 35.0
+     - 0.956
+   * - fs_high_supply_hot_high_passives
+     - fs, 1.98 V, 85 C, high
+     - 5
+     - 5.79
+     - 74.84
+     - -0.80
+     - 32.6
+     - 0.955
    * - ss_minus20_high_supply_high_passives
      - ss, 1.98 V, -20 C, high
-     - 6
-     - 77.36
-     - -0.85
-     - -66.8
-     - 1.33
-     - 207
+     - 7
+     - 7.23
+     - 75.61
+     - -0.72
+     - 31.8
+     - 0.920
    * - ss_0_high_supply_high_passives
      - ss, 1.98 V, 0 C, high
-     - 6
-     - 76.76
-     - -0.87
-     - -67.7
-     - 1.28
-     - 215
+     - 7
+     - 6.90
+     - 75.00
+     - -0.72
+     - 32.4
+     - 0.923
    * - ss_hot_high_supply_typical_passives
      - ss, 1.98 V, 85 C, typical
+     - 13
+     - 13.74
+     - 73.73
+     - -1.05
+     - 33.9
+     - 0.940
+   * - ss_low_supply_hot_high_resistors_low_capacitors
+     - ss, 1.62 V, 85 C, R high, C low
+     - 11
+     - 11.47
+     - 73.83
+     - -0.61
+     - 32.1
+     - 0.901
+   * - ss_low_supply_hot_low_resistors_high_capacitors
+     - ss, 1.62 V, 85 C, R low, C high
      - 12
-     - 75.37
-     - -1.24
-     - -70.4
-     - 1.10
-     - 240
-   * - ff_hot_low_supply_low_passives
-     - ff, 1.62 V, 85 C, low
-     - 23
-     - 72.28
-     - -0.60
-     - -69.4
-     - 1.12
-     - 278
+     - 12.58
+     - 74.52
+     - -0.77
+     - 32.6
+     - 0.901
+   * - ss_high_supply_hot_high_resistors_low_capacitors
+     - ss, 1.98 V, 85 C, R high, C low
+     - 13
+     - 13.82
+     - 73.33
+     - -0.93
+     - 33.6
+     - 0.939
+   * - ss_high_supply_hot_low_resistors_high_capacitors
+     - ss, 1.98 V, 85 C, R low, C high
+     - 14
+     - 14.89
+     - 73.92
+     - -1.12
+     - 34.4
+     - 0.940
+   * - ff_low_supply_cold_high_resistors_low_capacitors
+     - ff, 1.62 V, -40 C, R high, C low
+     - 12
+     - 12.79
+     - 74.59
+     - -0.18
+     - 30.3
+     - 0.884
+   * - ff_low_supply_cold_low_resistors_high_capacitors
+     - ff, 1.62 V, -40 C, R low, C high
+     - 14
+     - 13.87
+     - 74.88
+     - -0.42
+     - 31.7
+     - 0.884
+   * - ff_high_supply_cold_high_resistors_low_capacitors
+     - ff, 1.98 V, -40 C, R high, C low
+     - 15
+     - 15.38
+     - 73.80
+     - -0.51
+     - 32.3
+     - 0.929
+   * - ff_high_supply_cold_low_resistors_high_capacitors
+     - ff, 1.98 V, -40 C, R low, C high
+     - 16
+     - 16.38
+     - 74.27
+     - -0.71
+     - 33.3
+     - 0.930
 
-Every binding row holds at every crossing: image attenuation at least
-29.8 dB, noise at most 29.6 nV/rtHz, 23 cycles to done, phase margin at
-least 72.5 degrees, replica crossing 4.80 to 26.32 and output common mode
-0.858 to 0.928 V. The own row cutoff_centred holds at every crossing
-(71.77 to 77.91 MHz). S2's Q leaves its own row at the five ss points at
-1.98 V, where it reads 0.746 to 0.767 against at most 0.7423, and S1's
-reads 0.4923 at ff, 1.62 V and 85 C, just inside its row. The pending
-list records the S2 case. Power reads 24.08 mW at ss, 1.98 V and 85 C,
-where the specification's power row, stated at typical and 1.8 V, does not
-apply. The sections' trim range, S3's Q and the switch rows are missed
-there as at the sign-off corners.
+
+The calibrated cutoff lies between 73.15 MHz (ff, 1.98 V, 85 C, passives
+low) and 76.58 MHz (fs, 1.62 V, -40 C, passives high) at all 52 points,
+inside cutoff_centred, and case 1 reads 75.32 MHz at code 28. Before the
+threshold of section 4.2 the same grid read 70.73 to 77.98 MHz at its 28
+new points, and case 1 81.50 MHz on an earlier filter. The replica crosses
+at 4.00 to 28.37, inside replica_range. Image attenuation is at least
+29.4 dB, noise at most 29.6 nV/rtHz and the droop row holds, with the
+passband up to 1.69 dB above its 1 MHz gain at 60 MHz (ss, 1.98 V, 85 C,
+passives low). The output common mode leaves its own row at the four ff
+and fs points at 1.98 V and 85 C, 0.956 to 0.958 V against at most
+0.95 V. The S3 mirror of section 3 raised it there by about 10 mV, and the
+threshold's leg lifts vref by about 4 mV through the bench's 1 kOhm. The
+pending list records it.
+
+The calibration ran over eight mismatch samples (seed 11) at the points
+of the highest and the lowest cutoff, with ``make crossings-mismatch``.
+At the highest, fs, 1.62 V, -40 C, passives high, the cutoff read 76.20
+to 77.20 MHz, and at the lowest, ff, 1.98 V, 85 C, passives low, 72.79 to
+73.67 MHz, every sample at the nominal code (5 and 25). Both stay inside
+cutoff_centred and the cutoff row. Case 1 was run over eight samples on
+the filter before the S3 mirror, 74.52 to 76.57 MHz at codes 27 and 28.
+
+BLOCKS_SUMMARY
 
 7. Real-number model
 ====================
@@ -667,10 +1115,15 @@ its input capacitance, with
 
   Q = 1 / (w0 ((R1 + R2) C2 + R1 C1 (1 - K) + Rout C1))
 
-Each follower (rtl/assefil_buffer.sv) is K x - a3 x^3 about its operating
-point, since the even terms cancel between the halves. The replica
-(rtl/assefil_replica.sv) charges its RC against 12/19 of the supply
-between the release and strobe flops' delays, with a capacitance of its
+Each follower (rtl/assefil_buffer.sv) carries its DC transfer about its
+operating point with odd terms to the seventh order, since the even terms
+cancel between the halves, and the transfer's excess over K x grows as
+1 + s/wp with wp = 2 pi fu (1 - K) / K, where fu is the loop's crossing.
+The input pair adds b3 e^3 + b5 e^5 of the loop's error e. The C1 gates
+(rtl/assefil_switch.sv) add a voltage i dRon Cu Cs / C1^2 in series with
+C1, from the gates' Ron against the voltage across them. The replica
+(rtl/assefil_replica.sv) charges its RC against VDD/2 + vref/4 from the
+divider's unit counts, between the release and strobe flops' delays, with a capacitance of its
 own for each bit, and its comparator carries an offset. The real
 rtl/cal_sar.sv runs the search in the model (rtl/assefil_model.sv), and
 the model's cutoff is bisected on the amplitude of sines through the
@@ -683,17 +1136,20 @@ The command bench ``model`` (scripts/model.py) takes every parameter from
 block simulations at the same corner in the same run, with the extracted
 core_q193. The cascade's AC response at codes 0, 8, 16 and 31 gives C1
 and C2 of each section, between which they follow the code linearly. The
-buffers' AC and DC runs give K, Rout, the input capacitance and a3, and
+buffers' AC and DC runs give K, Rout, the input capacitance, the
+transfer's terms and the pair's error terms, the loop bench gives each
+loop's crossing, a sweep of each C1 gate gives its Ron against voltage, and
 the calibrator's transient runs give the replica's crossing at code 0 and
 at each single bit, taken before any strobe so that the comparator's
 kickback does not enter it, and so each bit's capacitance, the flops'
 delays and the comparator's offset. The
 same bench then runs the transistor calibration of section 5. The
 specification holds the two cutoffs within 5%. The table below is from
-the bench's run at the five sign-off corners in ``make im3sweep`` on the
-day of the records, with the extracted core_q193 in both the blocks' runs
-and the transistor calibration. The final CI run's figures are in the
-README.
+the bench's run at the five sign-off corners on the final design, the
+first step of ``make im3sweep`` (``signoff sim signoff/assefil.toml model
+--corner tt,slow_cold,slow_hot,fast_cold,sf_cold -j 3 --samples 0``), with
+the extracted core_q193 in both the blocks' runs and the transistor
+calibration. The final CI run's figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -707,45 +1163,46 @@ README.
      - Error (%)
    * - tt
      - 13
-     - 74.43
+     - 74.96
      - 13
-     - 74.19
+     - 74.72
      - 0.32
    * - slow_cold
-     - 26
-     - 75.05
-     - 26
-     - 73.59
-     - 1.98
+     - 25
+     - 76.74
+     - 25
+     - 75.51
+     - 1.63
    * - slow_hot
-     - 5
-     - 72.58
-     - 5
-     - 72.54
-     - 0.05
+     - 4
+     - 75.73
+     - 4
+     - 75.12
+     - 0.80
    * - fast_cold
-     - 25
-     - 78.07
-     - 25
-     - 77.10
-     - 1.25
+     - 27
+     - 76.88
+     - 27
+     - 75.95
+     - 1.23
    * - sf_cold
-     - 26
-     - 72.92
-     - 26
-     - 71.87
-     - 1.46
+     - 25
+     - 76.01
+     - 25
+     - 75.05
+     - 1.27
 
-In the same run the model's calibration and cutoff took 2.2 to 3.3
-CPU-seconds at each corner, and the transistor calibration 110 to 140, so
-the model ran 41 to 64 times faster. The blocks' own simulations for the
-parameters, 67 to 100 CPU-seconds, are counted in neither figure.
+In the same run the model's calibration and cutoff took 2.6 to 3.4
+CPU-seconds at each corner, and the transistor calibration 122 to 146, so
+the model ran 43 to 54 times faster. The blocks' own simulations for the
+parameters, 238 to 642 CPU-seconds since the distortion terms added the
+loop and switch sweeps, are counted in neither figure.
 
 Before the banks of section 3 took their present steps, the bench was
 also run once at the eleven crossings of bench/crossings.toml outside CI,
 with ``signoff sim bench/crossings.toml model``. The model chose the
 transistors' code at every one and its cutoff lay within 0.24 to 1.25% of
-theirs. That run was not repeated on the present banks.
+theirs. That run was not repeated on the final design.
 
 7.3 IM3 across the band
 -----------------------
@@ -753,63 +1210,66 @@ theirs. That run was not repeated on the present banks.
 ``make im3sweep`` runs the bench model at the five sign-off corners for
 the model's parameters, then applies two tones 1 MHz apart, 0.25 Vpp
 differential each, to the model at each corner, with the lower tone from 2
-to 59 MHz. The same make run also runs the transistors' two-tone bench at
-19 and 20 MHz. The record is doc/records/im3sweep.csv, with its command
-and date, and every figure in it comes from the model.
+to 59 MHz. Beside it, the transistors' two-tone bench runs at 19 and
+20 MHz, 40 and 41 MHz and 55 and 56 MHz at each corner. The record is
+doc/records/im3sweep.csv, with its command, date and each transistor
+point's difference from the model. It was made on the design before the
+S3 mirror of section 3 and the threshold of section 4.2. Its steps were run
+by hand with the Makefile's commands, and the record was not made again
+on the final design, whose transistor figures at 19 and 20 MHz and at 55
+and 56 MHz are in section 5.2.
 
 .. image:: plots/im3sweep.png
 
-IM3 rises with the tones' frequency at every corner, as the signal at S3's
-peak grows. The worst figure on the model is -42.8 dBc at sf_cold with
-tones at 53 to 56 MHz, and at sf_cold the model passes -45 dBc from tones
-at 35 and 36 MHz up. The specification states its -45 dBc at 19 and
-20 MHz on transistors only, where every corner holds it. Before the banks
-of section 3 took their present steps the same record read -45.1 dBc at
-worst. The table
-below compares the model with the transistors at 19 and 20 MHz in the
-same make run.
+The model's distortion now comes from each follower's transfer to the
+seventh order, a loop gain that falls with frequency, the input pair's
+error and the C1 gates' Ron against voltage (section 7.1). The table below
+gives the model, the transistors and their difference in each cell, in
+dBc and dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 26 26 26
+   :widths: 14 8 26 26 26
 
    * - Corner
      - Code
-     - Model at 19 and 20 MHz (dBc)
-     - Transistors at 19 and 20 MHz (dBc)
-     - Model, worst across the band (dBc)
+     - 19 and 20 MHz
+     - 40 and 41 MHz
+     - 55 and 56 MHz
    * - tt
      - 13
-     - -77.1
-     - -69.8
-     - -71.5
+     - -76.0 / -69.8 / -6.2
+     - -69.1 / -60.9 / -8.2
+     - -64.9 / -54.6 / -10.3
    * - slow_cold
      - 26
-     - -61.3
-     - -57.9
-     - -55.4
+     - -62.4 / -57.9 / -4.5
+     - -57.6 / -50.2 / -7.4
+     - -54.8 / -44.7 / -10.1
    * - slow_hot
      - 5
-     - -71.0
-     - -64.9
-     - -65.8
+     - -70.9 / -64.9 / -6.0
+     - -65.4 / -57.1 / -8.3
+     - -62.1 / -51.9 / -10.3
    * - fast_cold
      - 25
-     - -82.0
-     - -73.8
-     - -75.4
+     - -79.1 / -73.8 / -5.3
+     - -72.0 / -64.7 / -7.4
+     - -67.1 / -57.3 / -9.8
    * - sf_cold
      - 26
-     - -47.7
-     - -48.2
-     - -42.8
+     - -51.0 / -48.2 / -2.8
+     - -46.2 / -41.7 / -4.5
+     - -44.1 / -37.7 / -6.4
 
-Each follower's cubic term is fitted to its DC transfer, so the model
-leaves out distortion that grows with frequency. It reads 3.4 to 8.2 dB
-better than the transistors at four corners and agrees within 0.5 dB at
-sf_cold, where the followers' headroom sets the distortion. The
-transistors at sf_cold near 60 MHz were not run, and may lie above
--45 dBc.
+The model reads better than the transistors at every point, by 2.8 to
+6.2 dB at 19 and 20 MHz and by 6.4 to 10.3 dB at 55 and 56 MHz, so the
+aim of 3 dB is reached only at sf_cold at 19 and 20 MHz. From 19 to 55 MHz
+the model rises by 7 to 12 dB and the transistors by 10 to 15 dB. The
+missing part is not known (notes, section 4.4). On the transistors IM3
+leaves -45 dBc at sf_cold at 40 and 41 MHz (-41.7 dBc) and at 55 and
+56 MHz (-37.7 dBc), and at slow_cold at 55 and 56 MHz (-44.7 dBc), on
+that design.
 
 7.4 Image after the DAC
 -----------------------

@@ -55,8 +55,10 @@ BENCH --corner CORNER --samples 0`` runs of the benches named.
    * - 4
      - A truncating search lands up to one step low.
      - breaks the cutoff budget
-     - The replica's fixed capacitor is 29 units, half a step below C(0).
-       The replica crosses one period at code 12.51 at tt.
+     - The plan's fixed capacitor of 29 units, half a step below C(0), was
+       replaced by the fitted law of section 4 and the threshold of
+       section 6. The fit judges each point at its truncated code moved 0.2
+       step either way.
      - replica bench (crossing_code), calibration bench at every corner and
        over mismatch
    * - 5
@@ -326,7 +328,244 @@ between them.
        fits.
      - rows cutoff and cutoff_centred at every corner
 
-5. Changes to the plan
+5. Review of the filter with S3 drawn
+=====================================
+
+The filter that met every binding row at the five sign-off corners with S3
+drawn and extracted was run at points outside the project's lists, and
+its records were read against the transistors. The table gives each case
+found, its fix, and the row or run that covers it. Figures before the fix
+are from that filter. Figures after it are from the runs named in the
+datasheet's section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At fs, 1.98 V, -40 C and passives low the calibrated cutoff read
+       81.50 MHz at code 19, and 81.23 to 82.10 MHz over eight mismatch
+       samples, 0.4 MHz inside the cutoff row. make crossings did not list
+       the point.
+     - leaves 0.4 MHz on the cutoff row, breaks cutoff_centred
+     - The threshold follows the supply (section 6), the replica's law is
+       fitted at this point among 25, and the S3 follower's mirror moved to
+       pfet_01v8_lvt at L 0.5. The point is named in the Makefile (CASE_ONE)
+       and reads 75.32 MHz at code 28 (make crossings). Over eight samples
+       it read 74.52 to 76.57 MHz on the filter before the S3 mirror.
+     - make crossings, make crossings-mismatch, own row cutoff_centred
+   * - 2
+     - At equal process, temperature, passives and code the cutoff rose 4
+       to 5% from 1.62 to 1.98 V, and the replica, built to ignore the
+       supply, returned the same code. Every cutoff_centred miss on record
+       was at 1.98 V.
+     - breaks cutoff_centred
+     - The supply was split (notes, section 1.17). The followers carry 3.6
+       of the 4.8% at fast_cold and code 31 through their gain error and
+       the sections' Q, the C1 gates 0.9%. The threshold now has a share of
+       the supply that falls as the supply rises, and the longer S3 mirror
+       lowers the followers' share (notes, sections 1.18 and 1.19).
+     - section bench with the gates' drive set apart (gate parameter),
+       make crossings, own row cutoff_centred
+   * - 3
+     - The search truncates, and all five sign-off corners calibrated 0 to
+       1 step above 75 MHz.
+     - medium
+     - The review of section 6 (case 7) found the spread came from the
+       supply, not from the truncation. The fit keeps its minimax of the
+       truncated code with a 0.2 step margin, and prints each point's
+       distance from its continuous 75 MHz code. On the built replica and
+       the final filter it runs from -0.84 to +1.56 steps over the 25 fit
+       points, +0.10 on average, so the crossings do not sit half a step
+       above at every point.
+     - make replicafit, own row cutoff_centred
+   * - 4
+     - IM3 of two tones at 55 and 56 MHz, 0.25 Vpp each, read -41.1 dBc at
+       sf_cold, 8 to 12 dB worse than at 19 and 20 MHz. S3's mirror left its
+       input device's drain at 0.52 V under a 0.9 V gate.
+     - the mission's notches up to 60 MHz
+     - Own row im3_band_edge, measured in a second window of the two-tone
+       bench after the same calibration. The S3 mirror moved to
+       pfet_01v8_lvt at L 0.5, 920 um a side, whose Vsg of 0.83 V at
+       sf_cold gives the input device 435 mV of room. The row reads
+       EDGE_WORST at sf_cold and stays open after three attempts.
+     - own row im3_band_edge at every corner (pending)
+   * - 5
+     - The model read IM3 4 to 15 dB better than the transistors near 55 MHz
+       and 3.7 to 8.5 dB better at 19 and 20 MHz, since its only
+       distortion was each follower's static cubic.
+     - the record understated IM3
+     - The model now carries each follower's transfer to the seventh order,
+       a loop gain that falls with frequency, the input pair's error and
+       the C1 gates' Ron against voltage, each fitted from a block run. The
+       model still reads better than the transistors, by 2.8 to 10.3 dB
+       (datasheet, section 7.3).
+     - make im3sweep, with the transistors at three tone pairs in its CSV
+   * - 6
+     - The passband stood up to 1.04 dB above an ideal sixth-order
+       Butterworth, and the attenuation at 148 MHz was 25.9 to 30.0 dB
+       against 35.4 dB. S3's Q was 1.11 to 1.25.
+     - no row, own row section_q_s3 open
+     - None in the circuit. The datasheet derives S3's Q ceiling from the
+       simulated gain error, Rout and input capacitance (section 5.4).
+     - own row section_q_s3 (pending), image row
+   * - 7
+     - The datasheet's section 1 gave the sections' Q as 0.518, 0.707 and
+       1.932, the plan's values.
+     - wrong document
+     - Section 1 gives the Q as simulated at the five corners.
+     - none
+
+6. Review of the supply-tracking threshold
+==========================================
+
+The change gives the threshold divider a third leg to vref, so that the
+threshold is k VDD + c, fits c with the replica's law and widens make
+crossings. It was reviewed before design work, by hand and by three short
+runs. The scratch calibrator had legs of 5, 10 and 13 units to vdd, vss and
+vref (k 0.531, c 0.184 V). The built one has 12, 24 and 24 units (k 0.5,
+c 0.225 V). The table gives the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - vcm carries no DC current today, so it equals vref. A leg tied to vcm
+       would carry 3.7 to 8.7 uA through the vcm block's 10 kOhm and lift
+       the output common mode by 37 to 87 mV.
+     - breaks output_common_mode
+     - The leg is tied to the vref pin, and the calibrator's port list
+       names vref.
+     - own row output_common_mode at every corner, make crossings
+   * - 2
+     - At the pin the leg's current flows into the reference's source and
+       lifts vref and the output common mode. With six, twelve and twelve
+       units the output common mode read 0.9515 V at ff, 1.98 V, 85 C and
+       passives low, against at most 0.95.
+     - breaks output_common_mode at one crossing
+     - The legs are twice as long, 12, 24 and 24 units, which halves the
+       current to 1.4 to 4.5 uA at the same threshold. The datasheet states
+       the current and the source resistance used (1 kOhm).
+     - own row output_common_mode, make crossings
+   * - 3
+     - The benches drive vref settled from the operating point, and a late
+       vref lowers the threshold for the first decisions.
+     - breaks cutoff when vref lags rst_n
+     - With vref ramped from 0 V over 50 or 100 ns at tt the search chose
+       code 14 and 72.58 MHz, against 13 and 74.18 MHz. The datasheet
+       requires vref settled before rst_n rises. The delay needed was not
+       found.
+     - calibration runs with a vref ramp, outside CI (notes, section 1.18)
+   * - 4
+     - c is a quarter of vref, so an error in vref moves the threshold.
+     - low to medium, no row
+     - With vref at 0.855 and 0.945 V at tt the search chose codes 14 and
+       12 (72.59 and 75.57 MHz). The datasheet states that 5% of vref
+       costs about 2% of cutoff.
+     - calibration runs at tt, outside CI
+   * - 5
+     - The cutoff moves only 0.70 to 0.77 of the replica's window, so a
+       coefficient equal to the filter's 4 to 5% corrects only part of it.
+     - medium
+     - c is a third parameter of scripts/replica_fit.py, fitted with alpha
+       and beta. The threshold only scales the window, so each point's
+       crossing under a candidate threshold follows from its own run.
+     - make replicafit, rows cutoff and cutoff_centred, make crossings
+   * - 6
+     - One c cannot serve every corner, since the filter's supply shift
+       differs by corner.
+     - low
+     - The fit prints each point's residual. On the final filter the
+       built replica gives -1.69 to +3.65% at the 25 fit points.
+     - make replicafit, own row cutoff_centred
+   * - 7
+     - The fit is already minimax over truncated codes, and the spread was
+       the supply split, not truncation.
+     - medium
+     - The minimax, truncation and margin are kept, and each point's
+       distance from its continuous 75 MHz code is printed.
+     - make replicafit
+   * - 8
+     - At 1.98 V and cold the crossings rise about one code, towards the
+       row's 29. Over ten samples at tt the comparator's offset has a
+       sigma of 4.67 mV. Three sigma is about one step at the top code, so
+       ss, 1.98 V, -40 C, passives low (28.36) could reach about 29.6 over
+       mismatch, past the row's 29 but inside the search's 31.
+     - medium, open
+     - The fixed part was not moved, since that point needs code 28.71 for
+       75 MHz. The row is judged without mismatch and is met.
+     - own row replica_range at every corner and crossing
+   * - 9
+     - The model's calibrator deck took its crossings at 12/19 of the
+       supply and found no turning at 1.62 V with the leg.
+     - breaks model_agreement
+     - The deck reads the threshold node at each crossing and strobe, the
+       model takes the threshold from it, and rtl/assefil_replica.sv
+       computes it from the unit counts and vref.
+     - model_agreement at every corner
+   * - 10
+     - The logic bench placed three cases exactly at 12/19 of 1.8 V.
+     - breaks logic_bench
+     - One threshold function in rtl/assefil_replica.sv serves the model
+       and the bench's reference, with cases at 1.62 and 1.98 V beside
+       1.8 V. sar_keep_inverted is still caught.
+     - logic_bench, fault sar_keep_inverted
+   * - 11
+     - Both replica faults patch lines that carry the bank's sizes.
+     - breaks CI
+     - Both patches were made again on the new sizes and rerun. With CF
+       shorted the replica crosses at 33.73 at tt, and under the short bit
+       4 the calibration chose code 21 and 62.24 MHz.
+     - fault runs of replica_plate_shorted and replica_msb_short
+   * - 12
+     - With the leg the code follows VDD at the release of rst_n, and a
+       supply that moves after done is not followed.
+     - low, a new requirement
+     - With the supply 20 mV low during calibration at tt the code stayed
+       13. The datasheet requires the supply at its operating value at
+       rst_n.
+     - calibration run at tt, outside CI
+   * - 13
+     - The extra units add mismatch to the threshold, about 1.0 mV of
+       sigma against 1.1 mV before, by hand.
+     - none
+     - None.
+     - cutoff_mismatch and cutoff_mismatch_low_code
+   * - 14
+     - The replica bench's offset comparator sat at 12/19 of VDD, 15 to
+       21 mV from the new threshold.
+     - low
+     - Its inputs sit at the threshold that the unit counts give.
+     - own row comparator_offset
+   * - 15
+     - The grid of 40 points dropped four of the sixteen fit points and
+       had no point with resistors and capacitors on opposite sides.
+     - medium
+     - make crossings keeps tt and the three points between corners and
+       adds eight points that split the passives at ss hot and ff cold at
+       both supply ends, 52 in all.
+     - make crossings
+   * - 16
+     - The plan gave no cost for the alternatives. A cascoded follower
+       output needs room that sf_cold and fs_cold lack. A follower copy in
+       the replica, gated off by done, costs about 1 mA during calibration.
+     - none, a plan choice
+     - Neither was built. The S3 mirror at L 0.5 (case 4 of section 5)
+       lowers the followers' supply share without either.
+     - none
+
+7. Changes to the plan
 ======================
 
 The design differs from the plan in the places below, each for a reason
@@ -336,9 +575,12 @@ shown by simulation or by the cases above.
 * The banks span 2.4:1 rather than 2:1 (section 2, case 4), and the
   replica's law is fitted to the filter's cutoff rather than to the banks'
   capacitance (section 4).
-* The followers use L 0.2 mirrors, and the S3 follower an 800 um pair in
-  deep n-well at 4.5 mA, for headroom and its loop with the drawn cell
-  (section 3, case 1). Power at tt is 21.5 mW.
+* The S1 and S2 followers use L 0.2 mirrors, and the S3 follower an
+  800 um pair in deep n-well at 4.5 mA with a pfet_01v8_lvt mirror at
+  L 0.5, for headroom, linearity at the band edge and its loop with the
+  drawn cell (section 3, case 1, and section 5, case 4). Power at tt is 21.5 mW.
 * S1 and S2 use four resistor units, S3 one, of 874 Ohm each, and S3's C2
   at code 0 is the follower's input alone (section 3, case 3).
 * sf_cold is a fifth sign-off corner (section 2, case 1).
+* The threshold is VDD/2 + 0.225 V from a divider with a leg to vref,
+  rather than 12/19 of the supply (section 6).

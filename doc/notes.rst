@@ -431,6 +431,184 @@ as the output pfet's Vsd grew from 0.72 to 1.08 V, and S3's Q rose from
 cutoff at every code (codesweep) rose 4.8 to 5.4% over the supply range,
 and the replica crossed at 25.93, 25.83 and 25.82.
 
+1.18 A threshold that follows the supply
+----------------------------------------
+
+On the grid of make crossings the calibrated cutoff read 70.73 to
+77.98 MHz at 28 new points, with every 1.62 V point low and every 1.98 V
+point high. cutoff_centred was missed at sf and ff, 1.62 V, -40 C,
+passives high (``signoff sim bench/crossings.toml calibration`` at the 28
+points).
+
+The threshold divider now has a third leg to the vref pin, so that the
+threshold is k VDD + c rather than a fixed share of the supply. Twelve
+units go to vdd, 24 to vss and 24 to vref, all W 2 and L 20 res_high_po.
+This gives VDD/2 + 0.225 V, 1.125 V at 1.8 V. The share of the supply
+falls from 0.639 at 1.62 V to 0.614 at 1.98 V, so the replica crosses
+earlier at high supply and the search takes a higher code. The leg goes to
+the vref pin and not to vcm, whose resistor would carry the leg's current
+into the output common mode.
+
+The constant c is a third parameter of scripts/replica_fit.py. The fit
+predicts each point's crossing under a candidate threshold from the run's
+own threshold and the slope of its gaps, since the threshold only scales
+the time that the replica needs. It keeps the minimax objective, the
+truncation and the 0.2 step margin. Ties are broken first on the worst
+error at the codes themselves and then on their sum of squares, since the
+worst error was held from c of 0.10 to 0.30 V by one 5% step at the lowest
+codes. The fit ran on 25 points, the sixteen of before and the cold points
+at 1.62 V with passives high and at 1.98 V with passives low. It chose c
+0.225 V with a worst error of 4.31%. The replica's fixed plate went from
+24.003 to 24.170 um and its unit from 5.226 to 5.230 um, and the built
+replica crosses within 0.06 step of the law at all 25 points.
+
+The first divider had six, twelve and twelve units. Its leg took 2.8 to
+8.9 uA from vref, which lifted vref through the bench's 1 kOhm source, and
+vcm follows vref. At ff, 1.98 V, 85 C, passives low the output common mode
+read 0.9515 V, against at most 0.95. Twice the units in every leg keep the
+threshold and halve the current, and the same point then read 0.9478 V at
+the same code.
+
+Three runs outside CI looked at vref and the supply at tt, each a
+calibration in a scratch copy of the bench. With vref at 0.855 and
+0.945 V the search chose codes 14 and 12, for 72.59 and 75.57 MHz, against
+13 and 74.18 MHz. A 5% error in vref moves the cutoff by about 2%. With the
+supply 20 mV low during calibration the code stayed 13. With vref ramped
+from 0 V over 50 or 100 ns after rst_n the search chose code 14 and
+72.58 MHz, since the pin also charges the bench's 1 nF coupling capacitors
+through vcm. The delay that vref needs before rst_n was not found. These
+three runs were made with six, twelve and twelve units, on the filter
+before note 1.19.
+
+Two other ways to take the supply out of the cutoff were weighed and not
+built. A cascoded follower output would hold the output pfet's Vsd, but
+there is no room for it at sf_cold and fs_cold. A copy of a follower in
+the replica, gated off by done, would draw about 1 mA during calibration.
+
+1.19 IM3 at the band edge
+-------------------------
+
+The two-tone bench now measures a second pair, tones at 55 and 56 MHz of
+0.25 Vpp differential each, in a window of its own after the first pair,
+and the own row im3_band_edge asks for -45 dBc at every corner. On the
+filter before this note it read -54.6 dBc at tt and -37.7 dBc at sf_cold,
+where IM3 at 19 and 20 MHz read -48.2 dBc. The bench took 7 min 41 s at
+tt, against 4 min 32 s before.
+
+The budget below is for sf_cold at 1.62 V, from the headroom bench's
+operating point and the least Vds seen over the second window at code 26.
+S3's mirror needed 1.10 V, which put M1's drain at 0.52 V under a 0.87 V
+input, and the signal at S3's input peaks at 125 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vds (V)
+     - Vdsat (V)
+     - Margin at rest (mV)
+     - Least margin at the peak (mV)
+   * - S3 M1, diode side of the pair
+     - 0.239
+     - 0.065
+     - 174
+     - 60
+   * - S3 M2, output side of the pair
+     - 0.578
+     - 0.059
+     - 519
+     - 518
+   * - S3 M4, mirror output
+     - 0.761
+     - 0.084
+     - 677
+     - 571
+   * - S3 tail
+     - 0.279
+     - 0.058
+     - 221
+     - 105
+   * - S2 M1
+     - 0.251
+     - 0.063
+     - 189
+     - 91
+   * - S2 tail
+     - 0.298
+     - 0.058
+     - 240
+     - 142
+   * - S1 M1
+     - 0.237
+     - 0.063
+     - 174
+     - 84
+   * - S1 tail
+     - 0.312
+     - 0.058
+     - 253
+     - 163
+
+S3's follower sets the figure. In a diagnostic run of a scratch deck with
+S3's follower on its own 1.98 V supply IM3 read -45.3 dBc, and with S1's
+and S2's on 1.98 V it read -35.3 dBc.
+
+Three attempts were made. A 15% larger S3 tail from the bias cell, with
+the S1 and S2 tails narrowed to hold their current, read -37.2 dBc,
+because the mirror's Vsg rose with the current. An S3 mirror of
+pfet_01v8_lvt at L 0.35 read -45.8 dBc, but its gain error rose from
+0.042 to 0.060 and S3's Q fell to 1.06 at slow_hot. An S3 mirror of
+pfet_01v8_lvt at L 0.5 and 920 um a side has a Vsg of 0.83 V at sf_cold
+and leaves M1 307 mV at the peak. The table below gives its results
+against the filter before it, each from the benches at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - L 0.5 lvt mirror
+   * - IM3 at 55 and 56 MHz, sf_cold
+     - -37.7 dBc
+     - -44.9 dBc
+   * - IM3 at 19 and 20 MHz, sf_cold
+     - -48.2 dBc
+     - -52.1 dBc
+   * - S3's Q over the five corners
+     - 1.112 to 1.251
+     - 1.137 to 1.266
+   * - S3's loop crossing at slow_hot
+     - 1.08 GHz
+     - 1.04 GHz
+   * - Cutoff against code at tt
+     - none
+     - 0.56 to 1.06% higher
+
+The third attempt was taken. It keeps the four guards (the loop above
+1 GHz at slow_hot, power at tt, the headroom row and S3's Q) and misses the
+row by 0.06 dB at sf_cold. The drawn cell passes DRC and LVS with it
+(signoff/core.toml). It also lowers the followers' share of the supply
+term. On the codesweep at the 25 fit points the 1.62 V points rose 0.5 to
+3.3% at equal code, and the 1.98 V points moved by -0.2 to +1.6%. The
+replica was not resized for it. On the built replica the fit's points read
+-1.69 to +3.65% from 75 MHz, where a fit for this filter alone would give
+c of 0.195 V and 2.38%. im3_band_edge stays in the pending list with its
+best figure.
+
+1.20 Output common mode at 1.98 V and 85 C
+------------------------------------------
+
+On the final design make crossings read the output common mode as 0.956
+to 0.958 V at ff and fs, 1.98 V, 85 C, with the passives low and high,
+against at most 0.95 V. The same points read 0.944 V and less before.
+The S3 mirror of note 1.19 has a Vsg near 0.8 V, while the output device
+sees VDD - 0.9 V, 1.08 V at 1.98 V. The mismatch of the two Vsd gives the
+follower a systematic offset that grows with the supply, about 10 mV
+there. The threshold's leg adds about 4 mV through the bench's 1 kOhm
+vref source. It is not fixed. A mirror whose diode side sees the output's
+Vsd, or a smaller leg current, would take it back inside the row, and the
+pending list records it under the crossings.
+
 2. Benches and logic
 ====================
 
@@ -591,3 +769,58 @@ slow_hot. Under the same fault at tt the model then chose code 18 and
 the calibrator deck code 18's turning window lies 17 ps inside the
 search's window, and the whole-circuit calibration drops it for a reason
 that the deck does not hold.
+
+4.4 Distortion in the model
+---------------------------
+
+The model's only distortion was each follower's cubic term, fitted to its
+DC transfer within 0.15 V. Against the transistors at 19 and 20 MHz it read
+3.7 to 8.5 dB too low at four corners, and at 55 and 56 MHz 4 to 15 dB too
+low. The model now holds three terms, each fitted at the corner from a
+block simulation that the bench model runs.
+
+The terms and their block simulations are listed below.
+
+====================  ==========================================  ==============================
+Term                  Model                                       Fitted from
+====================  ==========================================  ==============================
+Follower transfer     odd terms to the seventh order over 0.2 V,  DC sweep of each follower pair
+                      small-signal slope held                     to 0.35 V (bench/model/buffer.sp)
+Loop falling          the transfer's excess grows as 1 + s/wp     crossing of each loop at codes
+with frequency        with wp = 2 pi fu (1 - K) / K               0 and 31 (bench/loop.sp)
+Input pair            extra error of the pair at the loop's       pair current with the output
+                      error, input's rate over fu included        held, error to 0.1 V
+                                                                  (bench/model/buffer.sp)
+C1 switches           series voltage i dRon Cu Cs / C1^2          Ron of each unit gate from 0.5
+                                                                  to 1.3 V (bench/model/switch.sp)
+====================  ==========================================  ==============================
+
+A free fit of the transfer over 0.3 V traded the small-signal slope
+against the cubic term where the headroom bends the sweep's ends. At
+sf_cold it left 0.28 mV of error within 0.12 V and read 19 and 20 MHz
+7.5 dB too low, so the slope is now held at the sweep's middle and the fit
+stops at 0.2 V, which leaves at most 23 uV at any corner.
+
+The differences that make im3sweep recorded are given below, as the model
+less the transistors in dB, with S3 extracted in both.
+
+==========  ===========  ===========  ===========
+Corner      19/20 MHz    40/41 MHz    55/56 MHz
+==========  ===========  ===========  ===========
+tt          -6.2         -8.2         -10.3
+slow_cold   -4.5         -7.4         -10.1
+slow_hot    -6.0         -8.3         -10.3
+fast_cold   -5.3         -7.4         -9.8
+sf_cold     -2.8         -4.5         -6.4
+==========  ===========  ===========  ===========
+
+The model stays below the transistors at every point, by 3 to 6 dB at 19
+and 20 MHz and by 6 to 10 dB at 55 and 56 MHz, so the 3 dB aim is met
+only at sf_cold at 19 and 20 MHz. From 19 to 55 MHz the model rises by
+7 to 12 dB and the transistors by 10 to 15 dB. The pair term reads
+-78 dBc and the switch term -81 dBc at tt and 55 MHz alone, and the
+transfer term most of the rest. The missing part is not known. The
+mirror node's swing and the tail node's junction capacitance, which the
+DC sweeps and the small-signal loop do not hold, are the next to test.
+The model's cutoff is unchanged, 0.32% from the transistors at tt and
+1.98% at slow_cold.

@@ -37,7 +37,8 @@ The Makefile drives everything from the project's root.
 | `make typ TONES=19e6,20e6` | whole filter at typical from reset, then two tones; prints IM3 and power |
 | `make cal CORNER=ss TEMP=-40` | calibration from reset with the logic in d_cosim; prints the code and the cutoff |
 | `make core` | draws the Q = 1.932 section in Magic, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, loop row), then the section and two-tone benches on its extraction |
-| `make crossings` | every bench once at the crossings of the specification's ranges, outside CI |
+| `make crossings` | every bench once at 52 crossings of the specification's ranges (every process corner at both supply and temperature ends with the passives low and high, and twelve more), outside CI; CROSSING_BENCHES and CROSSING_OUT narrow it |
+| `make crossings-mismatch` | the calibration over eight mismatch samples at the crossings of the highest and the lowest cutoff, outside CI |
 | `make codesweep` | the filter's cutoff at every code at tt, slow_cold and slow_hot, outside CI |
 | `make replicafit` | cutoff at every code and the replica's crossing at every corner and crossing, then the replica law that centres the cutoff |
 | `make test` | builds, runs the script tests and the logic bench, runs `signoff run` on each configuration in signoff/, prints the open items |
@@ -47,7 +48,7 @@ The Makefile drives everything from the project's root.
 | `make flow` | the kit's stock OpenROAD flow of cal_sar on sky130hd at 52 MHz, then OpenSTA at the slow and fast corners; prints slack and violations |
 | `make flowplot` | draws doc/plots/cal_sar_routed.png after `make flow` |
 | `make model CORNER=tt` | the real-number model, fitted to block simulations at the corner, against the transistor calibration at that corner; prints both codes and cutoffs and their error |
-| `make im3sweep` | the bench model at the five sign-off corners, then IM3 of two tones 1 MHz apart across the band on the model at each; writes doc/records/im3sweep.csv and doc/plots/im3sweep.png |
+| `make im3sweep` | the bench model at the five sign-off corners, then IM3 of two tones 1 MHz apart across the band on the model at each, beside the transistors' two-tone at 19/20, 40/41 and 55/56 MHz; writes doc/records/im3sweep.csv with the differences and doc/plots/im3sweep.png |
 | `make image` | the bench model at the five sign-off corners, then six tones after a 208 MS/s hold on the model at each; writes doc/records/image.csv, image_spectrum.csv and doc/plots/image.png |
 
 The model (rtl/assefil_*.sv and bench/model/) runs in Icarus Verilog,
