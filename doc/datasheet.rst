@@ -18,14 +18,14 @@ image at 148 MHz.
 Each half of the differential path is a single-ended cascade of three
 unity-gain Sallen-Key sections, designed for Q of 0.518, 0.707 and 1.932,
 lowest first. As simulated at the five sign-off corners they reach
-Q_S1_RANGE, Q_S2_RANGE and Q_S3_RANGE (section 5.3). S3 falls short of its
+0.510 to 0.529, 0.699 to 0.740 and 1.137 to 1.266 (section 5.3). S3 falls short of its
 Q for the reason derived in section 5.4, and S1 and S2 are retuned around
 it. The two halves are matched, so no common-mode feedback is needed.
 Every section holds two res_high_po resistors, two switched cap_mim_m3_1
 banks and one closed-loop unity-gain buffer. The buffer is a
 feedback-linearised follower: a source-coupled nfet_01v8_lvt pair with a
-pfet_01v8 mirror load and an nfet_01v8 tail, with its output tied to its
-inverting input.
+pfet mirror load (pfet_01v8 in S1 and S2, pfet_01v8_lvt in S3) and an
+nfet_01v8 tail, with its output tied to its inverting input.
 
 At start-up a replica RC, built from the filter's resistor and capacitor
 units, is charged for one period of the 52 MHz clock and compared by a
@@ -328,58 +328,58 @@ analysis.
      - Cycles
    * - tt
      - 13
-     - 74.19
-     - 32.3
-     - -0.68
-     - -1.07
-     - 24.9
-     - 0.902
+     - 74.72
+     - 32.4
+     - -0.81
+     - -1.05
+     - 24.8
+     - 0.915
      - 23
    * - slow_cold
-     - 26
-     - 73.59
-     - 32.6
-     - -0.81
-     - -1.14
-     - 20.1
-     - 0.867
+     - 25
+     - 75.51
+     - 31.5
+     - -1.04
+     - -1.13
+     - 20.0
+     - 0.878
      - 23
    * - slow_hot
-     - 5
-     - 72.54
-     - 33.0
-     - -0.26
+     - 4
+     - 75.12
+     - 31.3
+     - -0.52
      - -1.09
      - 29.3
-     - 0.891
+     - 0.901
      - 23
    * - fast_cold
-     - 25
-     - 77.10
-     - 30.7
-     - -1.16
-     - -1.22
-     - 20.1
-     - 0.914
+     - 27
+     - 75.95
+     - 32.5
+     - -1.40
+     - -1.14
+     - 20.2
+     - 0.930
      - 23
    * - sf_cold
-     - 26
-     - 71.87
-     - 33.1
-     - -0.24
-     - -1.39
+     - 25
+     - 75.05
+     - 31.8
+     - -0.81
+     - -1.32
      - 20.2
-     - 0.858
+     - 0.870
      - 23
 
 A negative droop is a rise at 60 MHz above the 1 MHz gain. The passband
-stands up to 1.16 dB high at 60 MHz at fast_cold, with S1 and S2 at their
+stands up to 1.40 dB high at 60 MHz at fast_cold, with S1 and S2 at their
 full Q and S3's low (section 5.3).
 
-Over ten mismatch samples at tt the calibrated cutoff lay between 73.49
-and 75.84 MHz, and over ten at slow_hot, where the code is lowest and one
-step largest, between 71.89 and 74.96 MHz. The comparator's input offset
-over ten samples at tt was -5.55 to +1.62 mV.
+Over ten mismatch samples at tt the calibrated cutoff lay between 74.32
+and 75.01 MHz, and over ten at slow_hot, where the code is lowest and one
+step largest, between 74.78 and 75.44 MHz. The comparator's input offset
+over ten samples at tt was -6.46 to +3.58 mV.
 
 .. image:: plots/response.png
 
@@ -387,7 +387,8 @@ over ten samples at tt was -5.55 to +1.62 mV.
 ----------------------------------
 
 The two-tone bench calibrates from reset, then applies tones at 19 and
-20 MHz of 0.25 Vpp differential each. Power is the supply's average while
+20 MHz of 0.25 Vpp differential each, and after them, in a second window
+of the same run, tones at 55 and 56 MHz of the same size. Power is the supply's average while
 filtering, with the calibration clock gated off. The loop bench opens each
 buffer's loop at fb with pos held at AC ground and the section's network
 attached, at codes 0 and 31, and the table gives the lowest of the six
@@ -396,53 +397,61 @@ input device and tail at the operating point.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 16 16 14 14
+   :widths: 14 12 12 12 12 12 12 14
 
    * - Corner
-     - IM3 (dBc)
+     - IM3, 19 and 20 MHz (dBc)
+     - IM3, 55 and 56 MHz (dBc)
      - Power (mW)
      - Loop crossing (GHz)
      - Phase margin (deg)
      - Headroom (mV)
      - Replica crossing
    * - tt
-     - -69.8
-     - 21.53
-     - 1.23
-     - 73.0
-     - 242
-     - 13.18
+     - -70.2
+     - -54.8
+     - 21.57
+     - 1.17
+     - 74.7
+     - 247
+     - 13.46
    * - slow_cold
-     - -57.9
-     - 18.26
-     - 1.36
-     - 73.5
-     - 164
-     - 26.46
+     - -60.5
+     - -49.1
+     - 18.31
+     - 1.38
+     - 74.3
+     - 172
+     - 25.05
    * - slow_hot
-     - -64.9
-     - 19.51
-     - 1.08
-     - 73.8
-     - 218
-     - 5.04
+     - -65.8
+     - -53.3
+     - 19.53
+     - 1.04
+     - 75.5
+     - 224
+     - 4.23
    * - fast_cold
-     - -73.8
-     - 23.27
-     - 1.45
-     - 72.4
+     - -74.1
+     - -56.4
+     - 23.34
+     - 1.37
+     - 73.6
      - 255
-     - 25.82
+     - 27.83
    * - sf_cold
-     - -48.2
-     - 18.95
-     - 1.43
-     - 73.0
+     - -51.8
+     - -44.9
+     - 18.99
+     - 1.47
+     - 72.8
      - 174
-     - 26.32
+     - 24.97
 
 The lowest loop crossing is the S3 follower's at slow_hot with the
-extracted cell, 8% above the specification's 1 GHz.
+extracted cell, 4% above the specification's 1 GHz. IM3 at 55 and 56 MHz
+is the own row im3_band_edge, which misses its -45 dBc by 0.1 dB at
+sf_cold (notes, section 1.19).
 
 .. image:: plots/twotone.png
 
@@ -463,22 +472,22 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - Status
    * - Calibrated cutoff within 5% (cutoff_centred)
      - 71.25 to 78.75 MHz
-     - 71.87 MHz
-     - sf_cold
+     - 75.95 MHz
+     - fast_cold
      - met
    * - Replica crossing code
      - 2 to 29
-     - 26.46
-     - slow_cold
+     - 27.83
+     - fast_cold
      - met
    * - Headroom
      - at least 150 mV
-     - 164 mV
+     - 172 mV
      - slow_cold
      - met
    * - Output common mode
      - 0.85 to 0.95 V
-     - 0.858 V
+     - 0.870 V
      - sf_cold
      - met
    * - Code in the AC phase against the chosen code
@@ -488,7 +497,7 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - Comparator offset over mismatch
      - -15 to 15 mV
-     - -5.55 mV
+     - -6.46 mV
      - tt
      - met
    * - Q of S1 at codes 0 and 31
@@ -498,13 +507,13 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - Q of S2 at codes 0 and 31
      - 0.707 within 5%
-     - 0.737
+     - 0.740
      - tt
      - met
    * - Q of S3 at codes 0 and 31
      - 1.932 within 5%
-     - 1.112
-     - sf_cold
+     - 1.137
+     - slow_cold
      - missed
    * - Sections settle after a 10 mV step
      - settled
@@ -513,8 +522,13 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - 75 MHz inside each section's trim range
      - at least 0%
-     - -16.5%
-     - fast_cold
+     - -16.0%
+     - slow_cold
+     - missed
+   * - IM3 at 55 and 56 MHz (im3_band_edge)
+     - at most -45 dBc
+     - -44.9 dBc
+     - sf_cold
      - missed
    * - C1 switch Ron C against 1/w0
      - at most 1%
@@ -526,17 +540,16 @@ The sections' Q is read at the -90 degree point of each section's
 response. The followers' input conductance and phase lag add a fixed
 term to each section's damping that weighs most where the capacitors are
 small, so S1's and S2's C1 banks step faster than their C2 banks, and
-their Q then holds within 0.510 to 0.529 and 0.683 to 0.737 over the code
-and the corners. S3's Q is capped by its follower's gain error (0.035 to
-0.052) and input capacitance, and the drawn cell's wiring lowers it
-further (section 9). S1 and S2 are tuned so that the cascade meets the
-cutoff, droop and image rows with S3 as it is, which puts their own f0
-well above 75 MHz at the calibrated code. The trim-range row, written for
-sections each tuned to 75 MHz, is therefore missed at the cold corners,
-where the code is 25 to 26 and S2 still sits at 87 MHz at code 31. The
-specification's stretch goals are missed: IM3 -48.2 dBc at sf_cold
-against -55 dBc, and noise 24.9 nV/rtHz at tt and 29.3 at slow_hot
-against 20 nV/rtHz.
+their Q then holds within 0.510 to 0.529 and 0.699 to 0.740 over the code
+and the corners. S3's Q, 1.137 to 1.266, is capped by its follower's gain
+error and input capacitance (section 5.4), and the drawn cell's wiring
+lowers it further (section 9). S1 and S2 are tuned so that the cascade
+meets the cutoff, droop and image rows with S3 as it is, which puts their
+own f0 well above 75 MHz at the calibrated code. The trim-range row,
+written for sections each tuned to 75 MHz, is therefore missed at the cold
+corners, where the code is 25 to 27. The specification's stretch goals are
+missed: IM3 -51.8 dBc at sf_cold against -55 dBc, and noise 24.8 nV/rtHz
+at tt and 29.3 at slow_hot against 20 nV/rtHz.
 
 5.4 Q ceiling of a unity-gain section
 -------------------------------------
@@ -615,7 +628,7 @@ core_q193), with n = 1. C2 is the bank's share plus the follower's input.
 
 The ceiling is 1.29 to 1.38, against the 1.932 wanted, and the built
 ratio of 10 to 14 gives 1.16 to 1.28 by the formula, close to the section
-bench's Q_S3_RANGE. Reaching 1.932 needs e below 0.034, half of today's,
+bench's 1.137 to 1.266. Reaching 1.932 needs e below 0.034, half of today's,
 at a C1/C2 of about 60, which with C2 at the follower's input takes C1 to
 about 22 pF. Any capacitance added to S3's C2 at equal R lowers its Q
 further, so where the followers' input share is to shrink, S1's C2 comes
@@ -1094,7 +1107,58 @@ to 77.20 MHz, and at the lowest, ff, 1.98 V, 85 C, passives low, 72.79 to
 cutoff_centred and the cutoff row. Case 1 was run over eight samples on
 the filter before the S3 mirror, 74.52 to 76.57 MHz at codes 27 and 28.
 
-BLOCKS_SUMMARY
+The block benches at the 52 points give the figures below, as ranges over
+the points with the point of the worst figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row
+     - Limit
+     - Range over the points
+     - Worst point
+   * - Loop crossing
+     - at least 1 GHz
+     - 0.98 to 2.21 GHz
+     - fs, 1.62 V, 85 C, passives low
+   * - Phase margin
+     - at least 45 deg
+     - 72.1 to 96.5 deg
+     - sf, 1.98 V, -40 C, passives high
+   * - Headroom
+     - at least 150 mV
+     - 171 mV and more
+     - fs_cold
+   * - Q of S1
+     - 0.4921 to 0.5439
+     - 0.482 to 0.553
+     - ff, 1.62 V, -40 C, passives high
+   * - Q of S2
+     - 0.6717 to 0.7423
+     - 0.680 to 0.814
+     - ss, 1.98 V, 85 C, R low, C high
+   * - Q of S3
+     - 1.835 to 2.028
+     - 1.101 to 1.368
+     - ss, 1.62 V, 85 C, R low, C high
+   * - Trim range
+     - at least 0%
+     - -16.0 to +39.9%
+     - slow_cold
+   * - C1 switch Ron C
+     - at most 1%
+     - 0.75 to 14.8%
+     - ss, 1.62 V, -40 C, passives high
+
+The loop crossing falls to 0.98 GHz at fs, 1.62 V, 85 C, passives low,
+below the specification's 1 GHz, where the S3 mirror at L 0.5 slows the
+S3 follower (notes, section 1.19). At ff, 1.98 V, -40 C, R low and C high
+the loop bench had not finished after 30 minutes in this run, which ran
+at the lowest priority beside CI, so that point has no loop figure. S2's
+Q leaves its own row at 37 of 104 readings, mostly at 1.98 V, and S1's at
+8, at 1.62 V and cold with the passives high. Settling holds at every
+point. The pending list records these under the crossings.
 
 7. Real-number model
 ====================
@@ -1277,11 +1341,12 @@ that design.
 ``make image`` runs the bench model at the five sign-off corners, then
 holds six tones at 10 to 60 MHz, 0.1 Vpp differential each, at 208 MS/s
 and applies the held signal to the model at each corner. The record is
-doc/records/image.csv, with the spectrum in doc/records/image_spectrum.csv.
-The image figure is the filter's gain at 10 MHz over its gain at 148 MHz,
-each read as output over held input in the same bin. The table below
-gives it beside the transistors' AC figure from the same make run's
-transistor calibration.
+doc/records/image.csv, with the spectrum in doc/records/image_spectrum.csv,
+made on the final design with ``make image RECORD_JOBS=2``. The image
+figure is the filter's gain at 10 MHz over its gain at 148 MHz, each read
+as output over held input in the same bin. The table below gives it beside
+the transistors' AC figure from the same make run's transistor
+calibration.
 
 .. list-table::
    :header-rows: 1
@@ -1294,33 +1359,33 @@ transistor calibration.
      - Image at the output against 60 MHz (dBc)
    * - tt
      - 13
-     - 33.58
-     - 32.34
-     - -41.37
+     - 33.56
+     - 32.39
+     - -41.46
    * - slow_cold
-     - 26
-     - 33.88
-     - 32.59
-     - -41.80
-   * - slow_hot
-     - 5
-     - 34.24
-     - 32.95
-     - -41.66
-   * - fast_cold
      - 25
-     - 31.63
-     - 30.70
-     - -39.89
+     - 32.76
+     - 31.49
+     - -40.86
+   * - slow_hot
+     - 4
+     - 32.15
+     - 31.28
+     - -39.93
+   * - fast_cold
+     - 27
+     - 33.39
+     - 32.48
+     - -41.79
    * - sf_cold
-     - 26
-     - 34.41
-     - 33.15
-     - -41.84
+     - 25
+     - 32.91
+     - 31.77
+     - -40.82
 
-The model reads 0.93 to 1.29 dB more attenuation than the transistors, and
+The model reads 0.87 to 1.27 dB more attenuation than the transistors, and
 every corner meets the specification's 20 dB. The first image at the
-output is 39.89 dB or more below its tone (fast_cold), with the hold's sinc
+output is 39.93 dB or more below its tone (slow_hot), with the hold's sinc
 included.
 
 .. image:: plots/image.png

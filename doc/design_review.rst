@@ -393,7 +393,9 @@ datasheet's section 6.
        bench after the same calibration. The S3 mirror moved to
        pfet_01v8_lvt at L 0.5, 920 um a side, whose Vsg of 0.83 V at
        sf_cold gives the input device 435 mV of room. The row reads
-       EDGE_WORST at sf_cold and stays open after three attempts.
+       -44.9 dBc at sf_cold (CI) and stays open after three attempts.
+       The mirror costs loop crossing, 0.98 GHz at fs, 1.62 V, 85 C,
+       passives low, which is listed.
      - own row im3_band_edge at every corner (pending)
    * - 5
      - The model read IM3 4 to 15 dB better than the transistors near 55 MHz

@@ -593,7 +593,14 @@ term. On the codesweep at the 25 fit points the 1.62 V points rose 0.5 to
 replica was not resized for it. On the built replica the fit's points read
 -1.69 to +3.65% from 75 MHz, where a fit for this filter alone would give
 c of 0.195 V and 2.38%. im3_band_edge stays in the pending list with its
-best figure.
+best figure, -44.90 dBc at sf_cold in CI.
+
+The attempt has costs at the crossings. make crossings read the loop
+crossing as 0.98 GHz at fs, 1.62 V, 85 C, passives low, below the
+specification's 1 GHz, and the output common mode at 1.98 V and 85 C
+above its row (note 1.20). Both stand in the pending list. A shorter
+mirror at the same Vsg, between the L 0.35 and L 0.5 attempts, is the
+next step, and was not tried.
 
 1.20 Output common mode at 1.98 V and 85 C
 ------------------------------------------
@@ -706,6 +713,15 @@ of the product's own (spec/...). In the first plots drawn from the CI
 run of the banks of note 1.10.2, the tt curve came from the bit-4 fault's
 filter (code 21, 62.2 MHz). The script now skips every run under faults,
 and a test covers it.
+
+2.13 Plot script behind the two-window bench
+--------------------------------------------
+
+The two-tone bench's log gained a second window, and scripts/measure.py
+returns one entry for each window. scripts/plot.py still took the old
+pair of tones and start, and make plots stopped on the CI run of the
+final design. It now draws the first window, from its start to its stop.
+No test covered the plot's reading of the log.
 
 3. Layout
 =========

@@ -90,11 +90,11 @@ def plot_response(run, output, pyplot):
 # ----------------------------------------------------------------------------
 # Two-tone spectrum
 # ----------------------------------------------------------------------------
-def spectrum_of(path, tones, start):
+def spectrum_of(path, tones, start, stop):
     data = measure.read_columns(path, 2)
     time, value = data[:, 0], data[:, 1]
     spacing = abs(tones[1] - tones[0])
-    periods = int((time[-1] - start) * spacing + 1e-9)
+    periods = int((stop - start) * spacing + 1e-9)
     window = periods / spacing
     points = 1 << 14
     grid = start + numpy.arange(points) * (window / points)
@@ -109,9 +109,10 @@ def plot_twotone(run, output, pyplot):
 
     # Each corner's lines sit a little to the side of their bin.
     for offset, (corner, path) in enumerate(find(run, "twotone", "twotone.txt").items()):
-        tones, start = measure.settings_from_log(path.parent / "run.log")
-        frequency, level = spectrum_of(path, tones, start)
-        figures = measure.twotone(*measure.read_columns(path, 2).T, tones, start)
+        # the first window, tones at 19 and 20 MHz
+        _, tones, start, stop = measure.settings_from_log(path.parent / "run.log")[0]
+        frequency, level = spectrum_of(path, tones, start, stop)
+        figures = measure.twotone(*measure.read_columns(path, 2).T, tones, start, stop)
         label = f"{corner}, IM3 {figures['im3_dbc']:.1f} dBc"
         shifted = frequency / 1e6 + 0.12 * (offset - 2)
         axes.vlines(shifted, -140, level, color=COLOURS[corner], linewidth=1.5)

@@ -89,8 +89,9 @@ project's own, at the four locked corners and sf_cold, with core_q193 from
 its layout, extracted with capacitance only. signoff/core.toml judges the
 drawn cell alone (DRC, LVS and its loop). Today the verdict of
 assefil.toml is OPEN, because the project's own rows on S3's Q, the
-sections' trim range and the C1 switch resistance are missed, each after
-three recorded attempts, and the stretch goals with them.
+sections' trim range, IM3 at 55 and 56 MHz and the C1 switch resistance
+are missed, each after three recorded attempts, and the stretch goals with
+them.
 
 ## 4 Results
 
@@ -105,21 +106,21 @@ plots.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Calibrated cutoff at typical | 67.5 to 82.5 MHz | 74.19 MHz | tt | met |
-| Calibrated cutoff | 67.5 to 82.5 MHz | 71.87 MHz (77.10 at fast_cold) | sf_cold | met |
-| Calibrated cutoff over mismatch, 10 samples | 67.5 to 82.5 MHz | 73.49 to 75.84 MHz | tt | met |
-| Image attenuation at 148 MHz | at least 20 dB | 30.7 dB | fast_cold | met |
-| Droop at 60 MHz | at most 1.5 dB | -0.24 dB (a rise of up to 1.16 dB at fast_cold) | sf_cold | met |
+| Calibrated cutoff at typical | 67.5 to 82.5 MHz | 74.72 MHz | tt | met |
+| Calibrated cutoff | 67.5 to 82.5 MHz | 75.95 MHz (74.72 at tt) | fast_cold | met |
+| Calibrated cutoff over mismatch, 10 samples | 67.5 to 82.5 MHz | 74.32 to 75.01 MHz | tt | met |
+| Image attenuation at 148 MHz | at least 20 dB | 31.3 dB | slow_hot | met |
+| Droop at 60 MHz | at most 1.5 dB | -0.52 dB (a rise of up to 1.40 dB at fast_cold) | slow_hot | met |
 | Noise at 10 MHz | at most 45 nV/rtHz | 29.3 nV/rtHz | slow_hot | met |
 | Noise at 10 MHz, stretch | at most 20 nV/rtHz | 29.3 nV/rtHz | slow_hot | missed |
 | Cycles from reset to done | at most 80 | 23 | every corner | met |
-| IM3, 19 and 20 MHz | at most -45 dBc | -48.2 dBc | sf_cold | met |
-| IM3, stretch | at most -55 dBc | -48.2 dBc | sf_cold | missed |
-| Power while filtering | at most 24 mW | 21.5 mW | tt | met |
-| Loop unity-gain frequency | at least 1 GHz | 1.08 GHz | slow_hot | met |
-| Loop phase margin | at least 45 deg | 72.4 deg | fast_cold | met |
-| Model against transistors, calibrated cutoff | at most 5% | 1.98% (same code at every corner) | slow_cold | met |
-| Logic bench failures | 0 | 0 of 17 cases | tt | met |
+| IM3, 19 and 20 MHz | at most -45 dBc | -51.8 dBc | sf_cold | met |
+| IM3, stretch | at most -55 dBc | -51.8 dBc | sf_cold | missed |
+| Power while filtering | at most 24 mW | 21.6 mW | tt | met |
+| Loop unity-gain frequency | at least 1 GHz | 1.04 GHz | slow_hot | met |
+| Loop phase margin | at least 45 deg | 72.8 deg | sf_cold | met |
+| Model against transistors, calibrated cutoff | at most 5% | 1.63% (same code at every corner) | slow_cold | met |
+| Logic bench failures | 0 | 0 of 20 cases | tt | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | tt | met |
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 4.989 ns | fast | met |
 | Hold slack, slow and fast, 5% derate | at least 0 ns | 0.108 ns | fast | met |
@@ -129,18 +130,19 @@ The project's own rows are below, from the same run.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
-| Calibrated cutoff within 5% | 71.25 to 78.75 MHz | 71.87 MHz | sf_cold | met |
-| Calibrated cutoff over mismatch at the lowest code | 67.5 to 82.5 MHz | 71.89 to 74.96 MHz | slow_hot | met |
-| Comparator offset over mismatch | -15 to 15 mV | -5.55 mV | tt | met |
-| Replica crossing code | 2 to 29 | 26.46 | slow_cold | met |
-| Headroom of each buffer's input device and tail | at least 150 mV | 164 mV | slow_cold | met |
-| Output common mode | 0.85 to 0.95 V | 0.858 V | sf_cold | met |
+| Calibrated cutoff within 5% | 71.25 to 78.75 MHz | 75.95 MHz | fast_cold | met |
+| Calibrated cutoff over mismatch at the lowest code | 67.5 to 82.5 MHz | 74.78 to 75.44 MHz | slow_hot | met |
+| Comparator offset over mismatch | -15 to 15 mV | -6.46 mV | tt | met |
+| Replica crossing code | 2 to 29 | 27.83 | fast_cold | met |
+| Headroom of each buffer's input device and tail | at least 150 mV | 172 mV | slow_cold | met |
+| Output common mode | 0.85 to 0.95 V | 0.870 V | sf_cold | met |
 | Code seen in the AC phase against the chosen code | 0 | 0 | every corner | met |
 | Q of S1 at codes 0 and 31 | 0.518 within 5% | 0.529 | slow_cold | met |
-| Q of S2 at codes 0 and 31 | 0.707 within 5% | 0.737 | tt | met |
-| Q of S3 at codes 0 and 31 | 1.932 within 5% | 1.112 | sf_cold | missed |
+| Q of S2 at codes 0 and 31 | 0.707 within 5% | 0.740 | tt | met |
+| Q of S3 at codes 0 and 31 | 1.932 within 5% | 1.137 | slow_cold | missed |
 | Section settles after a 10 mV step | settled | settled | every corner | met |
-| 75 MHz inside each section's trim range | at least 0% | -16.5% | fast_cold | missed |
+| 75 MHz inside each section's trim range | at least 0% | -16.0% | slow_cold | missed |
+| IM3, 55 and 56 MHz | at most -45 dBc | -44.9 dBc | sf_cold | missed |
 | C1 switch Ron C against 1/w0 | at most 1% | 12.3% | slow_hot | missed |
 
 `signoff run signoff/core.toml` passes on core_q193 alone: no DRC error
@@ -151,34 +153,37 @@ replica range row. Every missed or open row stands in signoff/pending
 with its reason.
 
 The model's records are in doc/records, each with its command and date,
-and their plots in doc/plots. Every figure in them comes from the
-real-number model, with its parameters from the bench model at each
-sign-off corner in the same make run. The table below gives their worst
-figures.
+and their plots in doc/plots. The model's figures in them take their
+parameters from the bench model at each sign-off corner in the same make
+run. The table below gives their worst figures.
 
 | Record | Figure | Worst on the model | Corner |
 |---|---|---|---|
-| `make im3sweep` | IM3 of two tones 1 MHz apart, 0.25 Vpp each, up to 60 MHz | -42.8 dBc at 53 to 56 MHz | sf_cold |
-| `make image` | image attenuation at 148 MHz after a 208 MS/s hold | 31.63 dB (transistors' AC 30.70 dB) | fast_cold |
+| `make im3sweep` | IM3 of two tones 1 MHz apart, 0.25 Vpp each, up to 60 MHz, with the transistors at 19/20, 40/41 and 55/56 MHz | -44.1 dBc at 55 and 56 MHz (transistors -37.7 dBc) | sf_cold |
+| `make image` | image attenuation at 148 MHz after a 208 MS/s hold | 32.15 dB (transistors' AC 31.28 dB) | slow_hot |
 
-The model's IM3 comes from each follower's DC transfer and reads 3.4 to
-8.2 dB better than the transistors at 19 and 20 MHz at four corners, and
-within 0.5 dB at sf_cold. At sf_cold it passes -45 dBc from tones at 35
-and 36 MHz up, where the specification states no row. The datasheet's section 7 has each corner.
+The im3sweep record was made on the design before the S3 mirror and the
+threshold with a leg to vref, and not made again. The model now carries
+the followers' transfer, a loop gain that falls with frequency, the input
+pair's error and the C1 gates' Ron against voltage, and still reads 2.8 to
+6.2 dB better than the transistors at 19 and 20 MHz and 6.4 to 10.3 dB
+better at 55 and 56 MHz. The image record is from the final design. The
+datasheet's section 7 has each corner.
 
 ## 5 Run times
 
-The whole of `.ci/run` took 1265 s on a clean clone with an empty HOME on
-this machine's 8 cores, inside CI's 30 minutes. Within this run the spec
-check of `signoff run signoff/assefil.toml` took 1086 s and its planted
-faults 122 s, and `signoff run signoff/core.toml` about a minute. The
-previous tree took 2017 s here, with 1503 s in the spec check and 453 s in
-the faults. The bit-4 fault is now aimed at the typical cutoff row, so
-its rerun is one calibration at tt rather than one at each of the five
-corners. Each ngspice run uses one thread. The calibration runs with the
-extracted cell dominate: five corners and twenty mismatch samples, the
-two-tone runs, and the model bench's own transistor calibration at each
-corner. In the model bench of this run the model's calibration and cutoff
-took 1.9 to 2.7 CPU-seconds a corner against 138 to 153 for the
-transistor calibration. The OpenROAD flow of cal_sar takes about a minute
-and a half.
+The last `.ci/run`, on a clean clone with an empty HOME, exited 0 in
+2702 s on this machine's 8 cores. The machine was shared during that run
+with a reniced `make crossings` and a `make image` at two jobs, so the
+figure overstates CI's own time. Within it the spec check of `signoff run
+signoff/assefil.toml` took 2474 s and its planted faults 154 s, and
+`signoff run signoff/core.toml` about a minute. The run before, on an idle
+machine, took 1265 s with 1086 s in the spec check. Two changes add to
+it. The two-tone bench now runs a second window at 55 and 56 MHz for the
+own row im3_band_edge, which took one run at tt from 4 min 32 s to 7 min
+41 s, about three more CPU-minutes at each of the five corners. The model
+bench's block runs for the model's distortion take 238 to 642 CPU-seconds
+a corner, against 67 to 100 before. CI's time on an idle machine was not
+measured again, and may pass the 30 minutes that CI aims at. Each ngspice
+run uses one thread. The OpenROAD flow of cal_sar takes about a minute and
+a half.
