@@ -210,7 +210,7 @@ extracted.
      - calibration bench
 
 3. Review of the corner-closure change
-=====================================
+======================================
 
 The change to the plan (buffers for headroom, banks spanning 2.4:1, S3 with
 a real MIM part in C2, the own rows above) was reviewed before design work,
