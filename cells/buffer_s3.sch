@@ -24,25 +24,25 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {matched to M1} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 L=0.5 W=460 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=0.2 W=750 nf=30 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {mirror half, lvt for a Vsg of 0.83 V at sf_cold, L 0.5 for gain error, 920 um a side} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M4 L=0.5 W=460 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {mirror half, L 0.2 for gain error, 1500 um a side for a Vsg of 1.10 V at sf_cold} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M4 L=0.2 W=750 nf=30 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {matched to M3 and M7} 460 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M7 L=0.5 W=460 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M7 L=0.2 W=750 nf=30 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l26 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l27 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {parallel with M3, a device stops at 1010 um} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M8 L=0.5 W=460 nf=30 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M8 L=0.2 W=750 nf=30 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l30 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l31 sig_type=std_logic lab=out}
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 1020 400 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {matched to M5} 1060 380 0 0 0.2 0.2 {}
 T {Input capacitance is part of C2 in S3, and gain error and Rout set its Q ceiling.} -400 -300 0 0 0.2 0.2 {}
 T {The mirror's Vsg at sf, 1.62 V, -40 C sets M1's drain, and the pair's Vgs at fs, -40 C} -400 -280 0 0 0.2 0.2 {}
-T {sets the tail's drain. An lvt mirror leaves M1 435 mV at sf_cold, room for the 55 MHz peak.} -400 -260 0 0 0.2 0.2 {}
+T {sets the tail's drain. A wide L 0.2 mirror and a wide pair leave 150 mV plus margin to both.} -400 -260 0 0 0.2 0.2 {}
 T {The pair body is tied to its source (deep n-well), which gives the tail 40 mV more room.} -400 -240 0 0 0.2 0.2 {}
 T {Tail and mirror are split because the kit bins stop at W = 1010 um.} -400 -220 0 0 0.2 0.2 {}
 T {No wire loads here, since the drawn cell core_q193 gives its own.} -400 -200 0 0 0.2 0.2 {}

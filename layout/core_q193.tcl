@@ -41,9 +41,9 @@ set size(c2_nfet_l)    0.15
 set size(pair_w)       800     ;# nfet_01v8_lvt input pair, each side
 set size(pair_l)       0.3
 set size(pair_nf)      32
-set size(mirror_type)  pfet_01v8_lvt ;# mirror, lvt for M1's drain room
-set size(mirror_w)     460     ;# mirror, each device
-set size(mirror_l)     0.5
+set size(mirror_type)  pfet_01v8 ;# mirror
+set size(mirror_w)     750     ;# mirror, each device
+set size(mirror_l)     0.2
 set size(mirror_nf)    30
 set size(mirror_n)     2       ;# mirror devices in parallel, each side
 set size(tail_w)       840     ;# nfet_01v8 tail, each device
