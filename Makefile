@@ -222,12 +222,42 @@ build/cosim/cal_sar_cosim.so: $(SAR_SOURCES)
 	@test -s $@ || { cat build/cosim/vlnggen.log; \
 	    echo "vlnggen wrote no $@" >&2; exit 1; }
 
-test-sar: build/cosim/cal_sar_cosim.so
-	@mkdir -p build/sar
-	ngspice -b bench/sar.sp > build/sar/sar.log 2>&1 \
-	    || { cat build/sar/sar.log; exit 1; }
-	@grep -E '^(target|done_cycles|code|fail:|sar_)' build/sar/sar.log
-	@grep -qx 'sar_failures = 0' build/sar/sar.log
+# The logic bench loads cal_sar_cosim behind the bench's priming wrapper.
+SAR_BENCH_LIBRARY := build/sar/library/cal_sar_bench.so
+
+$(SAR_BENCH_LIBRARY): bench/cal_sar_bench.sv $(SAR_SOURCES)
+	rm -rf build/sar/library
+	mkdir -p build/sar/library
+	ln -s ../../../bench/cal_sar_bench.sv build/sar/library/cal_sar_bench.v
+	cd build/sar/library && ngspice vlnggen -- --top-module cal_sar_bench \
+	    cal_sar_bench.v ../../../rtl/cal_sar_cosim.sv ../../../rtl/cal_sar.sv \
+	    > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat build/sar/library/vlnggen.log; \
+	    echo "vlnggen wrote no $@" >&2; exit 1; }
+
+# The bench runs in the caller's environment and again in an empty one, as
+# CI has. d_cosim has read uninitialised state that the environment moves,
+# so the two runs must print the same figures as well as pass.
+SAR_FIGURES := ^(target|done_cycles|code|fail:|sar_)
+
+test-sar: $(SAR_BENCH_LIBRARY)
+	@rm -rf build/sar/caller build/sar/empty
+	@mkdir -p build/sar/caller build/sar/empty/home
+	@ngspice -b bench/sar.sp > build/sar/caller/sar.log 2>&1 \
+	    || { cat build/sar/caller/sar.log; exit 1; }
+	@env -i PATH="$$PATH" HOME="$(CURDIR)/build/sar/empty/home" TERM=dumb \
+	    ngspice -b bench/sar.sp > build/sar/empty/sar.log 2>&1 \
+	    || { cat build/sar/empty/sar.log; exit 1; }
+	@for run in caller empty; do \
+	    grep -E '$(SAR_FIGURES)' build/sar/$$run/sar.log > build/sar/$$run/figures.txt; \
+	done
+	@cat build/sar/caller/figures.txt
+	@cmp -s build/sar/caller/figures.txt build/sar/empty/figures.txt || { \
+	    echo "sar: the caller's and the empty environment disagree" >&2; \
+	    diff build/sar/caller/figures.txt build/sar/empty/figures.txt >&2; exit 1; }
+	@grep -qx 'sar_runs = 8' build/sar/caller/figures.txt \
+	    || { echo "sar: not every run reported, see build/sar/caller/sar.log" >&2; exit 1; }
+	@grep -qx 'sar_failures = 0' build/sar/caller/figures.txt
 
 # ----------------------------------------------------------------------------
 # Model and logic sign-off

@@ -5,7 +5,9 @@ cal_sar co-simulation testbench
 * ============================================================================
 
 * The library path is relative, so ngspice must be started from the
-* project root (make test-sar does so).
+* project root (make test-sar does so). The library is cal_sar_cosim behind
+* cal_sar_bench, which drives every line high and then low within reset.
+* d_cosim's stored output values are uninitialised until then.
 
 .param vdd    = 1.8
 .param period = {1/52e6}
@@ -30,7 +32,7 @@ creset  rst_n 0 20f
 .model logic_in  adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 +                           t_rise=100p t_fall=100p)
-.model sar_logic d_cosim(simulation="build/cosim/cal_sar_cosim.so")
+.model sar_logic d_cosim(simulation="build/sar/library/cal_sar_bench.so")
 
 alogic_in  [clk rst_n cmp] [dclk drst dcmp] logic_in
 asar       [dclk drst dcmp]
@@ -122,11 +124,12 @@ foreach target 0 1 12 13 30 31 12.4 12.6
   let strobe_high = v(strobe_en)[last] gt high
 
   * A failed meas keeps its old value, so meas only when done is high.
+  * done's first rise after reset is taken, past the priming pulse.
   let done_cycles = 999
   if done_high
     meas tran t_release when v(rst_n)=$&high rise=1
     meas tran t_first   when v(clk)=$&high   rise=1
-    meas tran t_done    when v(done)=$&high  rise=1
+    meas tran t_done    when v(done)=$&high  rise=1 td=$&t_release
     let done_cycles = floor((t_done - t_first)/period)
     + - floor((t_release - t_first)/period)
   end
