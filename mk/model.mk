@@ -27,8 +27,9 @@ model: all
 # ----------------------------------------------------------------------------
 # Long records on the model
 # ----------------------------------------------------------------------------
-# Each record runs the bench model at the five sign-off corners for the
-# model's parameters, then the model itself, and commits a CSV and a plot.
+# Each record runs the bench model at the five sign-off corners with its
+# distortion fits, which CI leaves out, for the model's parameters, then the
+# model itself, and commits a CSV and a plot.
 # signoff's own exit status is left to scripts/records.py, which fails when a
 # corner's run left no parameters or figures.
 RECORD_OUT     := build/records
@@ -38,7 +39,7 @@ RECORD_JOBS    ?= 5
 define record_blocks
 	@mkdir -p $(RECORD_OUT)/$(1)
 	-signoff sim $(MODEL_CONFIG) model --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) \
-	    --samples 0 --out $(RECORD_OUT)/$(1)/blocks > $(RECORD_OUT)/$(1)/blocks.log 2>&1
+	    --samples 0 --at distortion=1 --out $(RECORD_OUT)/$(1)/blocks > $(RECORD_OUT)/$(1)/blocks.log 2>&1
 	@grep -E '^row ' $(RECORD_OUT)/$(1)/blocks.log || cat $(RECORD_OUT)/$(1)/blocks.log
 endef
 

@@ -8,13 +8,17 @@
     model.py bench
 
 It reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
-SIGNOFF_CORNER, simulates the sections, the buffers, their loops, the C1
-switches and the calibrator in their own decks, writes the model's
-parameters, runs the model's calibration and measures its cutoff on its
-time-domain response, then runs the transistor calibration of
-bench/calibration.sp. It prints the figures
+SIGNOFF_CORNER, simulates the sections, the buffers and the calibrator in
+their own decks, writes the model's parameters, runs the model's
+calibration and measures its cutoff on its time-domain response, then runs
+the transistor calibration of bench/calibration.sp. It prints the figures
 as 'name = number' and exits 1 when a simulation fails or a figure can't be
 read. Every log and file stays in SIGNOFF_DIR.
+
+The cutoff needs only the linear model. SIGNOFF_DISTORTION = 1 (signoff's
+--at distortion=1, as the records run it) adds the distortion fits: the
+followers' transfer and input pairs, their loops over frequency and the C1
+switches' Ron.
 """
 
 import math
@@ -52,6 +56,14 @@ PAIR_SPAN_V = 0.06                     # pair's error at 55 MHz and margin
 SWITCH_SPAN_V = 0.3                    # output swing either way
 BISECTIONS = 14
 SEARCH_HZ = (30.0e6, 200.0e6)
+
+
+# Parameters of each section in parameters.svh, and those of the distortion fits
+LINEAR_NAMES = ["R1_OHM", "R2_OHM", *(f"C1_CODE{code}_F" for code in ANCHOR_CODES),
+                *(f"C2_CODE{code}_F" for code in ANCHOR_CODES), "GAIN", "ROUT_OHM", "CIN_F"]
+DISTORTION_NAMES = ["CUBIC", "QUINTIC", "SEPTIC", "PAIR_CUBIC", "PAIR_QUINTIC",
+                    "CROSSING_CODE0_HZ", "CROSSING_CODE31_HZ",
+                    "SWITCH_OHM", "SWITCH_SLOPE", "SWITCH_CURVE"]
 
 
 class ModelError(Exception):
@@ -356,9 +368,11 @@ def inline(text, seen, nested):
     return "\n".join(out)
 
 
-def simulate(runner, name, deck, header, netlist):
+def simulate(runner, name, deck, header, netlist, defines=()):
+    """Runs one deck; each of defines is set as an ngspice variable."""
     path = compose(ROOT / deck, runner.folder, header, netlist)
-    text = runner.run(name, ["ngspice", "-b", path.name], f"{path.stem}.log")
+    options = [f"--define={variable}" for variable in defines]
+    text = runner.run(name, ["ngspice", "-b", *options, path.name], f"{path.stem}.log")
     errors = [match.group(0) for match in SPICE_ERROR.finditer(text)]
     if errors:
         raise ModelError(f"{deck}: ngspice reported '{errors[0].strip()}'; "
@@ -392,30 +406,39 @@ def section_parameters(folder, found, buffers):
     return parameters, unit
 
 
-def buffer_parameters(folder, found):
+def buffer_parameters(found):
+    """Gain, Rout and input capacitance of each section's buffer."""
     errors = take(found, "gain_error", 3, "buffer.log")
     capacitances = take(found, "cin_ff", 3, "buffer.log")
     resistances = take(found, "rout_ohm", 3, "buffer.log")
-    outputs = take(found, "output_point_v", 3, "buffer.log")
-    transfer = read_table(folder / "buffer_transfer.txt", 12)
-    pair = read_table(folder / "buffer_pair.txt", 12)
     parameters, buffers = {}, {}
     for index, section in enumerate(SECTIONS):
         gain = 1 - errors[index]
+        parameters[f"S{section}_GAIN"] = gain
+        parameters[f"S{section}_ROUT_OHM"] = resistances[index]
+        parameters[f"S{section}_CIN_F"] = capacitances[index] * 1e-15
+        buffers[section] = (gain, resistances[index], capacitances[index] * 1e-15)
+    return parameters, buffers
+
+
+def transfer_parameters(folder, found):
+    """Distortion of each buffer's transfer and input pair, and the output
+    points about which the switches are fitted."""
+    outputs = take(found, "output_point_v", 3, "buffer.log")
+    transfer = read_table(folder / "buffer_transfer.txt", 12)
+    pair = read_table(folder / "buffer_pair.txt", 12)
+    parameters = {}
+    for index, section in enumerate(SECTIONS):
         _, cubic, quintic, septic = fit_transfer(transfer[:, 4 * index + 1],
                                                  transfer[:, 4 * index + 3], TRANSFER_SPAN_V)
         _, pair_cubic, pair_quintic = fit_pair(pair[:, 4 * index + 1], pair[:, 4 * index + 3],
                                                PAIR_SPAN_V)
-        parameters[f"S{section}_GAIN"] = gain
-        parameters[f"S{section}_ROUT_OHM"] = resistances[index]
-        parameters[f"S{section}_CIN_F"] = capacitances[index] * 1e-15
         parameters[f"S{section}_CUBIC"] = cubic
         parameters[f"S{section}_QUINTIC"] = quintic
         parameters[f"S{section}_SEPTIC"] = septic
         parameters[f"S{section}_PAIR_CUBIC"] = pair_cubic
         parameters[f"S{section}_PAIR_QUINTIC"] = pair_quintic
-        buffers[section] = (gain, resistances[index], capacitances[index] * 1e-15)
-    return parameters, buffers, outputs
+    return parameters, outputs
 
 
 def loop_parameters(found):
@@ -501,10 +524,11 @@ def replica_parameters(found, unit, supply):
     return parameters, notes
 
 
-def write_parameters(path, parameters, corner):
+def write_parameters(path, parameters, corner, mode):
     names = list(parameters)
     width = max(map(len, names))
-    lines = [f"// parameters.svh, written by scripts/model.py from the block simulations at {corner}"]
+    lines = [f"// parameters.svh, {mode} fits, written by scripts/model.py from the block "
+             f"simulations at {corner}"]
     for index, name in enumerate(names):
         comma = "," if index < len(names) - 1 else ""
         lines.append(f"    .{name:<{width}} ({parameters[name]:.9e}){comma}")
@@ -549,6 +573,27 @@ class Model:
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+def fit_mode(environment):
+    """'distortion' where SIGNOFF_DISTORTION is 1, 'cutoff' where it is 0 or unset."""
+    value = environment.get("SIGNOFF_DISTORTION")
+    if value is None:
+        return "cutoff"
+    try:
+        number = float(value)
+    except ValueError:
+        number = None
+    if number == 1:
+        return "distortion"
+    if number == 0:
+        return "cutoff"
+    raise ModelError(f"SIGNOFF_DISTORTION is {value!r}, not 0 or 1")
+
+
+def parameter_names(mode):
+    """Names of one section's parameters that the mode fits."""
+    return LINEAR_NAMES + (DISTORTION_NAMES if mode == "distortion" else [])
+
+
 def bench():
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -556,32 +601,35 @@ def bench():
         netlist = os.environ["SIGNOFF_NETLIST"]
         supply = float(os.environ["SIGNOFF_VDD"])
         corner = os.environ["SIGNOFF_CORNER"]
+        mode = fit_mode(os.environ)
     except (KeyError, ValueError) as error:
         raise ModelError(f"the signoff environment is missing or wrong: {error}")
     runner = Runner(folder)
 
-    # blocks
-    found = simulate(runner, "blocks", "bench/model/buffer.sp", header, netlist)
-    buffer_values, buffers, outputs = buffer_parameters(folder, found)
-    found = simulate(runner, "blocks", "bench/loop.sp", header, netlist)
-    loop_values = loop_parameters(found)
-    simulate(runner, "blocks", "bench/model/switch.sp", header, netlist)
-    switch_values = switch_parameters(folder, outputs)
+    # linear blocks
+    defines = ["distortion"] if mode == "distortion" else []
+    buffer_found = simulate(runner, "blocks", "bench/model/buffer.sp", header, netlist, defines)
+    blocks, buffers = buffer_parameters(buffer_found)
     found = simulate(runner, "blocks", "bench/model/section.sp", header, netlist)
     section_values, unit = section_parameters(folder, found, buffers)
+    blocks.update(section_values)
     found = simulate(runner, "blocks", "bench/model/calibrator.sp", header, netlist)
     replica_values, notes = replica_parameters(found, unit, supply)
 
-    blocks = {**section_values, **buffer_values, **loop_values, **switch_values}
+    # distortion fits, for the records
+    if mode == "distortion":
+        transfer_values, outputs = transfer_parameters(folder, buffer_found)
+        blocks.update(transfer_values)
+        found = simulate(runner, "blocks", "bench/loop.sp", header, netlist)
+        blocks.update(loop_parameters(found))
+        simulate(runner, "blocks", "bench/model/switch.sp", header, netlist)
+        blocks.update(switch_parameters(folder, outputs))
+
     parameters = dict(replica_values)
     for section in SECTIONS:
-        names = ["R1_OHM", "R2_OHM", *(f"C1_CODE{code}_F" for code in ANCHOR_CODES),
-                 *(f"C2_CODE{code}_F" for code in ANCHOR_CODES),
-                 "GAIN", "ROUT_OHM", "CIN_F", "CUBIC", "QUINTIC", "SEPTIC", "PAIR_CUBIC",
-                 "PAIR_QUINTIC", "CROSSING_CODE0_HZ", "CROSSING_CODE31_HZ",
-                 "SWITCH_OHM", "SWITCH_SLOPE", "SWITCH_CURVE"]
-        parameters.update((f"S{section}_{name}", blocks[f"S{section}_{name}"]) for name in names)
-    write_parameters(folder / "parameters.svh", parameters, corner)
+        parameters.update((f"S{section}_{name}", blocks[f"S{section}_{name}"])
+                          for name in parameter_names(mode))
+    write_parameters(folder / "parameters.svh", parameters, corner, mode)
 
     # model
     model = Model(runner)

@@ -10,9 +10,9 @@ writes a record, a CSV and a PNG plot.
                         --csv FILE --plot FILE
     records.py image --blocks DIR --work DIR --csv FILE --spectrum FILE --plot FILE
 
---blocks is the output folder of 'signoff sim ... model', whose run folders
-hold the parameters.svh and results.txt that scripts/model.py wrote at each
-corner. --twotone holds one output folder of 'signoff sim ... twotone' for
+--blocks is the output folder of 'signoff sim ... model --at distortion=1',
+whose run folders hold the parameters.svh and results.txt that
+scripts/model.py wrote at each corner with its distortion fits. --twotone holds one output folder of 'signoff sim ... twotone' for
 each tone pair of --tones, named by the lower tone as given, from the same
 make run. The sweep is compared with their IM3 at each pair and corner, and
 a transistor point that is missing or failed fails the record.
@@ -76,6 +76,9 @@ def corner_runs(blocks):
         corner = first.rsplit(" at ", 1)[-1].strip()
         if corner in runs:
             raise RecordError(f"two model runs at {corner} under {blocks}")
+        # A run without --at distortion=1 leaves the model free of distortion.
+        if ", distortion fits," not in first:
+            raise RecordError(f"the model run at {corner} under {blocks} has no distortion fits")
         runs[corner] = path.parent
     missing = [corner for corner in CORNERS if corner not in runs]
     if missing:

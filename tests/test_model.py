@@ -99,12 +99,17 @@ def test_cubic_fit_refuses_a_narrow_sweep():
         model.fit_cubic(drive, drive, 0.15)
 
 
-def buffer_log():
+def buffer_log_text(sweeps=True):
     lines = []
     for index in range(3):
-        lines += ["gain_error = 0.04", f"cin_ff = {70 + index}", f"rout_ohm = {100 + index}",
-                  "output_point_v = 0.92"]
-    return model.figures("\n".join(lines))
+        lines += ["gain_error = 0.04", f"cin_ff = {70 + index}", f"rout_ohm = {100 + index}"]
+        if sweeps:
+            lines.append("output_point_v = 0.92")
+    return "\n".join(lines)
+
+
+def buffer_log(sweeps=True):
+    return model.figures(buffer_log_text(sweeps))
 
 
 def test_transfer_fit_finds_the_headroom_terms():
@@ -143,13 +148,23 @@ def test_buffer_parameters_read_the_transfer_and_the_pair(tmp_path):
     for name in ("transfer", "pair"):
         (tmp_path / f"buffer_{name}.txt").write_text((CASES / f"model_buffer_{name}.txt").read_text())
     (tmp_path / "switch_ron.txt").write_text((CASES / "model_switch_ron.txt").read_text())
-    parameters, buffers, outputs = model.buffer_parameters(tmp_path, buffer_log())
+    parameters, buffers = model.buffer_parameters(buffer_log())
+    assert buffers[3] == pytest.approx((0.96, 102, 72e-15))
+    assert parameters["S3_ROUT_OHM"] == pytest.approx(102)
+    parameters, outputs = model.transfer_parameters(tmp_path, buffer_log())
     assert parameters["S3_QUINTIC"] == pytest.approx(0.8, rel=0.2)
     assert parameters["S2_PAIR_CUBIC"] == pytest.approx(40, rel=1e-6)
-    assert buffers[3] == pytest.approx((0.96, 102, 72e-15))
     switches = model.switch_parameters(tmp_path, outputs)
     assert switches["S1_SWITCH_OHM"] == pytest.approx(1500, rel=1e-9)
     assert switches["S3_SWITCH_CURVE"] == pytest.approx(2, rel=1e-6)
+
+
+def test_buffer_parameters_need_no_sweep_for_the_cutoff(tmp_path):
+    parameters, buffers = model.buffer_parameters(buffer_log(sweeps=False))
+    assert sorted(parameters) == sorted(f"S{section}_{name}" for section in (1, 2, 3)
+                                        for name in ("GAIN", "ROUT_OHM", "CIN_F"))
+    with pytest.raises(model.ModelError, match="output_point_v"):
+        model.transfer_parameters(tmp_path, buffer_log(sweeps=False))
 
 
 def test_switch_fit_finds_ron_about_the_output():
@@ -317,6 +332,35 @@ def test_bench_fails_outside_signoff():
     assert result.returncode == 1
     assert "signoff environment" in result.stderr
     assert " = " not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Fits for the cutoff or for the records
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("environment, expected", [
+    ({}, "cutoff"), ({"SIGNOFF_DISTORTION": "0"}, "cutoff"),
+    ({"SIGNOFF_DISTORTION": "1"}, "distortion"), ({"SIGNOFF_DISTORTION": "1.0"}, "distortion")])
+def test_fit_mode(environment, expected):
+    assert model.fit_mode(environment) == expected
+
+
+@pytest.mark.parametrize("value", ["2", "yes", ""])
+def test_fit_mode_refuses_another_value(value):
+    with pytest.raises(model.ModelError, match="SIGNOFF_DISTORTION"):
+        model.fit_mode({"SIGNOFF_DISTORTION": value})
+
+
+def test_cutoff_fits_leave_out_the_distortion():
+    cutoff, distortion = model.parameter_names("cutoff"), model.parameter_names("distortion")
+    assert "C1_CODE31_F" in cutoff and "ROUT_OHM" in cutoff
+    assert not {"CUBIC", "PAIR_CUBIC", "CROSSING_CODE0_HZ", "SWITCH_SLOPE"} & set(cutoff)
+    assert set(distortion) == set(cutoff) | set(model.DISTORTION_NAMES)
+
+
+def test_cutoff_fits_are_named_in_the_parameters(tmp_path):
+    model.write_parameters(tmp_path / "parameters.svh", {"S1_GAIN": 0.96}, "slow_hot", "cutoff")
+    first = (tmp_path / "parameters.svh").read_text().splitlines()[0]
+    assert ", cutoff fits," in first and first.endswith(" at slow_hot")
 
 
 # ----------------------------------------------------------------------------

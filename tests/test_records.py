@@ -81,10 +81,11 @@ def test_image_refuses_a_missing_image():
 # ----------------------------------------------------------------------------
 # Runs of the bench
 # ----------------------------------------------------------------------------
-def write_run(folder, corner):
+def write_run(folder, corner, mode="distortion"):
     folder.mkdir(parents=True)
     (folder / "parameters.svh").write_text(
-        f"// parameters.svh, written by scripts/model.py from the block simulations at {corner}\n")
+        f"// parameters.svh, {mode} fits, written by scripts/model.py from the block "
+        f"simulations at {corner}\n")
 
 
 def test_runs_are_found_by_their_corner(tmp_path):
@@ -93,6 +94,13 @@ def test_runs_are_found_by_their_corner(tmp_path):
     runs = records.corner_runs(tmp_path)
     assert list(runs) == records.CORNERS
     assert runs["sf_cold"].name == "run_sf_cold"
+
+
+def test_run_without_distortion_fits_fails(tmp_path):
+    for corner in records.CORNERS:
+        write_run(tmp_path / corner, corner, "cutoff" if corner == "slow_hot" else "distortion")
+    with pytest.raises(records.RecordError, match="slow_hot .*no distortion fits"):
+        records.corner_runs(tmp_path)
 
 
 def test_missing_corner_fails(tmp_path):

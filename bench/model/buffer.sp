@@ -4,6 +4,10 @@ Assefil buffer bench for the model
 * Gain error, Rout, input capacitance, transfer and pair of each buffer
 * ============================================================================
 
+* The transfer and pair sweeps run only with the variable distortion set
+* (ngspice --define=distortion), as the model's records need them and its
+* cutoff does not.
+
 .include $ROOT/netlist/sections.spice
 
 * Middle of the range; the figures move little with the code.
@@ -138,12 +142,6 @@ save o1_p o2_p o3_p m1_p m2_p m3_p p1_p p2_p p3_p vsense1#branch vsense2#branch 
 + pair1_p pair1_n pair2_p pair2_n pair3_p pair3_n
 + vhold1_p#branch vhold1_n#branch vhold2_p#branch vhold2_n#branch vhold3_p#branch vhold3_n#branch
 
-* operating point of each buffer's input
-op
-set common1 = "$&v(m1_p)"
-set common2 = "$&v(m2_p)"
-set common3 = "$&v(m3_p)"
-
 * gain at 1 MHz and input capacitance at 75 MHz
 ac dec 20 1e6 1e8
 foreach section 1 2 3
@@ -168,45 +166,53 @@ foreach section 1 2 3
   alter iprobe{$section} ac = 0
 end
 
-* transfer of each pair, half of each difference, over the section's swing
-* and its headroom
-alter vcommon1 dc = $common1
-alter vcommon2 dc = $common2
-alter vcommon3 dc = $common3
-op
-set hold1 = "$&v(follow1_p)"
-set hold2 = "$&v(follow2_p)"
-set hold3 = "$&v(follow3_p)"
-dc vdrive -0.35 0.35 0.01
-let input1 = (v(drive1_p) - v(drive1_n)) / 2
-let input2 = (v(drive2_p) - v(drive2_n)) / 2
-let input3 = (v(drive3_p) - v(drive3_n)) / 2
-let output1 = (v(follow1_p) - v(follow1_n)) / 2
-let output2 = (v(follow2_p) - v(follow2_n)) / 2
-let output3 = (v(follow3_p) - v(follow3_n)) / 2
-wrdata buffer_transfer.txt input1 output1 input2 output2 input3 output3
-echo "operating_point_v = $common1"
-echo "operating_point_v = $common2"
-echo "operating_point_v = $common3"
-echo "output_point_v = $hold1"
-echo "output_point_v = $hold2"
-echo "output_point_v = $hold3"
+if $?distortion
+  * operating point of each buffer's input
+  op
+  set common1 = "$&v(m1_p)"
+  set common2 = "$&v(m2_p)"
+  set common3 = "$&v(m3_p)"
 
-* pair current at the held output, half of each difference
-alter vhold1_p dc = $hold1
-alter vhold1_n dc = $hold1
-alter vhold2_p dc = $hold2
-alter vhold2_n dc = $hold2
-alter vhold3_p dc = $hold3
-alter vhold3_n dc = $hold3
-dc verror -0.1 0.1 0.0025
-let error1 = (v(pair1_p) - v(pair1_n)) / 2
-let error2 = (v(pair2_p) - v(pair2_n)) / 2
-let error3 = (v(pair3_p) - v(pair3_n)) / 2
-let current1 = (i(vhold1_p) - i(vhold1_n)) / 2
-let current2 = (i(vhold2_p) - i(vhold2_n)) / 2
-let current3 = (i(vhold3_p) - i(vhold3_n)) / 2
-wrdata buffer_pair.txt error1 current1 error2 current2 error3 current3
+  * transfer of each pair, half of each difference, over the section's swing
+  * and its headroom
+  alter vcommon1 dc = $common1
+  alter vcommon2 dc = $common2
+  alter vcommon3 dc = $common3
+  op
+  set hold1 = "$&v(follow1_p)"
+  set hold2 = "$&v(follow2_p)"
+  set hold3 = "$&v(follow3_p)"
+  dc vdrive -0.35 0.35 0.01
+  let input1 = (v(drive1_p) - v(drive1_n)) / 2
+  let input2 = (v(drive2_p) - v(drive2_n)) / 2
+  let input3 = (v(drive3_p) - v(drive3_n)) / 2
+  let output1 = (v(follow1_p) - v(follow1_n)) / 2
+  let output2 = (v(follow2_p) - v(follow2_n)) / 2
+  let output3 = (v(follow3_p) - v(follow3_n)) / 2
+  wrdata buffer_transfer.txt input1 output1 input2 output2 input3 output3
+  echo "operating_point_v = $common1"
+  echo "operating_point_v = $common2"
+  echo "operating_point_v = $common3"
+  echo "output_point_v = $hold1"
+  echo "output_point_v = $hold2"
+  echo "output_point_v = $hold3"
+
+  * pair current at the held output, half of each difference
+  alter vhold1_p dc = $hold1
+  alter vhold1_n dc = $hold1
+  alter vhold2_p dc = $hold2
+  alter vhold2_n dc = $hold2
+  alter vhold3_p dc = $hold3
+  alter vhold3_n dc = $hold3
+  dc verror -0.1 0.1 0.0025
+  let error1 = (v(pair1_p) - v(pair1_n)) / 2
+  let error2 = (v(pair2_p) - v(pair2_n)) / 2
+  let error3 = (v(pair3_p) - v(pair3_n)) / 2
+  let current1 = (i(vhold1_p) - i(vhold1_n)) / 2
+  let current2 = (i(vhold2_p) - i(vhold2_n)) / 2
+  let current3 = (i(vhold3_p) - i(vhold3_n)) / 2
+  wrdata buffer_pair.txt error1 current1 error2 current2 error3 current3
+end
 .endc
 
 .end
