@@ -51,7 +51,10 @@ bsource_n sn 0 v = -v(sp)
 * ----------------------------------------------------------------------------
 .control
 save rst_n logic_done outp outn vsupply#branch
-tran 0.1n $&t_stop
+
+* A 0.4 ns step limit moved IM3 by less than 0.03 dB from 0.1 ns at tt and
+* sf_cold, in both windows, in under half the time.
+tran 0.4n $&t_stop
 meas tran t_release when v(rst_n)=$&half_vdd rise=1
 meas tran t_done when v(logic_done)=$&half_vdd rise=1
 let done_cycles = ceil((t_done - t_release) / t_clock)

@@ -171,6 +171,16 @@ def test_twotone_reads_both_windows():
     assert figures["tone_edge_dbv"] == pytest.approx(-20.0, abs=0.1)
 
 
+def test_twotone_reads_both_windows_at_the_bench_step():
+    code, figures, _ = run("twotone", CASES / "twotone_coarse_steps.txt",
+                           "--from-log", CASES / "twotone_two_windows.log")
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-70.0, abs=0.5)
+    assert figures["tone_dbv"] == pytest.approx(-18.06, abs=0.1)
+    assert figures["im3_edge_dbc"] == pytest.approx(-62.0, abs=0.5)
+    assert figures["tone_edge_dbv"] == pytest.approx(-20.0, abs=0.1)
+
+
 def test_twotone_window_ends_at_its_stop():
     # Run on past its stop, the first window would take in the second pair.
     code, figures, _ = run("twotone", CASES / "twotone_two_windows.txt",
