@@ -1,7 +1,7 @@
 Assefil cutoff at every code
 * ============================================================================
 * codesweep.sp
-* Cutoff, droop and image of the whole filter at each code
+* Cutoff, droop, rise and image of the filter at each code
 * ============================================================================
 
 .include $ROOT/bench/common.spice
@@ -29,13 +29,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let corner_gain = reference - 3
   meas ac cutoff when gain = corner_gain fall = 1
   meas ac passband_edge find gain at = 60e6
+  meas ac passband_peak max gain from = 1e6 to = 60e6
   meas ac image find gain at = 148e6
   let cutoff_mhz = cutoff / 1e6
   let droop = reference - passband_edge
+  let rise = passband_peak - reference
   let attenuation = reference - image
   echo "code $code"
   echo "sweep_cutoff_mhz = $&cutoff_mhz"
   echo "sweep_droop_db = $&droop"
+  echo "sweep_rise_db = $&rise"
   echo "sweep_image_db = $&attenuation"
 end
 .endc

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
 # measure.py
-# Cutoff, image, droop and IM3 from simulator output
+# Cutoff, image, droop, rise and IM3 from simulator output
 # ============================================================================
 """Reads ngspice wrdata files and prints figures as 'name = number'.
 
-    measure.py response FILE              cutoff_mhz, image_db, droop_db
+    measure.py response FILE              cutoff_mhz, image_db, droop_db,
+                                          passband_rise_db
     measure.py twotone FILE --tones F1,F2 --start T [--stop T]
                                           im3_dbc, tone_dbv
     measure.py twotone FILE --from-log LOG
@@ -76,8 +77,21 @@ def gain_db_at(frequency, gain_db, target):
     return float(numpy.interp(math.log10(target), numpy.log10(frequency), gain_db))
 
 
+def passband_rise(frequency, gain_db, reference_db):
+    """Highest gain from 1 MHz to the passband edge above the gain at 1 MHz.
+
+    The sweep's points inside the band are taken with both ends interpolated,
+    so a flat or falling response reads 0 dB.
+    """
+    inside = (frequency > REFERENCE_HZ) & (frequency < PASSBAND_HZ)
+    gains = numpy.concatenate(([reference_db, gain_db_at(frequency, gain_db, PASSBAND_HZ)],
+                               gain_db[inside]))
+    return float(gains.max() - reference_db)
+
+
 def response(frequency, real, imaginary):
-    """Gain at 1 MHz, cutoff, image attenuation and signed droop of a low-pass response.
+    """Gain at 1 MHz, cutoff, image attenuation, signed droop and passband rise
+    of a low-pass response.
 
     The cutoff is the first frequency above the reference at which the gain
     falls 3 dB below the gain at 1 MHz.
@@ -111,6 +125,7 @@ def response(frequency, real, imaginary):
         "cutoff_mhz": 10 ** log_cutoff / 1e6,
         "image_db": reference_db - gain_db_at(frequency, gain_db, IMAGE_HZ),
         "droop_db": reference_db - gain_db_at(frequency, gain_db, PASSBAND_HZ),
+        "passband_rise_db": passband_rise(frequency, gain_db, reference_db),
     }
 
 

@@ -1,6 +1,6 @@
 # ============================================================================
 # test_measure.py
-# Known answers for the cutoff, image and IM3 measurements
+# Known answers for the response and IM3 measurements
 # ============================================================================
 
 import pathlib
@@ -89,6 +89,55 @@ def test_response_keeps_droop_sign():
     assert code == 0
     assert figures["droop_db"] < -4.0
     assert figures["cutoff_mhz"] == pytest.approx(118.7, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Rise of the passband above its 1 MHz gain
+# ----------------------------------------------------------------------------
+def test_rise_of_peaking_pair():
+    # Q = 1 at 70 MHz peaks 1.249 dB at 49.5 MHz, inside the band.
+    code, figures, _ = run("response", CASES / "response_rise.txt")
+    assert code == 0
+    assert figures["passband_rise_db"] == pytest.approx(1.249, abs=0.01)
+
+
+def test_rise_stops_at_band_edge():
+    # Q = 2 at 80 MHz peaks 6 dB at 77.5 MHz, beyond 60 MHz, where it stands 4.788 dB up.
+    code, figures, _ = run("response", CASES / "response_peaking.txt")
+    assert code == 0
+    assert figures["passband_rise_db"] == pytest.approx(4.788, abs=0.01)
+    assert figures["passband_rise_db"] == pytest.approx(-figures["droop_db"], abs=1e-4)
+
+
+def test_rise_of_falling_response_is_zero():
+    code, figures, _ = run("response", CASES / "response_butterworth.txt")
+    assert code == 0
+    assert figures["passband_rise_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_rise_follows_gain_not_scale(tmp_path):
+    # Halving the whole response leaves the rise where it was.
+    rows = []
+    for line in (CASES / "response_rise.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        frequency, real, imaginary = map(float, line.split())
+        rows.append(f"{frequency:.9e} {0.5 * real:.9e} {0.5 * imaginary:.9e}")
+    halved = tmp_path / "halved.txt"
+    halved.write_text("\n".join(rows) + "\n")
+    code, figures, _ = run("response", halved)
+    assert code == 0
+    assert figures["passband_rise_db"] == pytest.approx(1.249, abs=0.01)
+
+
+def test_rise_needs_the_reference(tmp_path):
+    # A sweep that starts above 1 MHz has no reference for the rise.
+    rows = [line for line in (CASES / "response_rise.txt").read_text().splitlines()
+            if not line.startswith("#") and float(line.split()[0]) > 2e6]
+    path = tmp_path / "late.txt"
+    path.write_text("\n".join(rows) + "\n")
+    code, figures, error = run("response", path)
+    assert code != 0 and not figures and "outside the sweep" in error
 
 
 # ----------------------------------------------------------------------------

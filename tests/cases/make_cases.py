@@ -104,3 +104,8 @@ write("response_butterworth.txt", (frequency, response.real, response.imag))
 s = 1j * frequency / 80e6
 peaking = 1 / (s * s + s / 2.0 + 1)
 write("response_peaking.txt", (frequency, peaking.real, peaking.imag))
+
+# One Q = 1 pole pair at 70 MHz rises 1.249 dB at 49.5 MHz, inside the band.
+s = 1j * frequency / 70e6
+rise = 1 / (s * s + s / 1.0 + 1)
+write("response_rise.txt", (frequency, rise.real, rise.imag))
