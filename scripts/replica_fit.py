@@ -6,6 +6,7 @@
 """Finds the replica law and threshold that centre the calibrated cutoff.
 
     replica_fit.py SWEEP_FOLDER REPLICA_FOLDER [--margin STEPS] [--fraction F]
+                   [--constant C]
 
 SWEEP_FOLDER holds codesweep runs and REPLICA_FOLDER replica runs, one
 corner each, as signoff sim leaves them. The threshold after the change is
@@ -17,7 +18,7 @@ scales the time the replica needs. A replica whose crossing code under the
 new threshold is m_c today and m' = alpha + beta m_c after the change is
 searched for, with c, such that the truncating search's code at every
 corner, moved by up to MARGIN steps either way, gives the cutoff closest to
-75 MHz. Prints the law, the worst error and, at each corner, the code, the
+75 MHz. --constant holds c, so that only the replica bank changes. Prints the law, the worst error and, at each corner, the code, the
 cutoff's residual and the crossing's distance from the filter's continuous
 75 MHz code.
 """
@@ -159,10 +160,10 @@ def law_errors(crossings, errors, margin):
     return worst + 1e-3 * nominal + 1e-6 * squares, worst
 
 
-def fit(corners, margin, fraction):
+def fit(corners, margin, fraction, constants=CONSTANTS_V):
     errors = [numpy.abs(corner["sweep"][0] / TARGET_MHZ - 1) for corner in corners.values()]
     best = (float("inf"), float("inf"), 0.0, 1.0, 0.0)
-    for constant in CONSTANTS_V:
+    for constant in constants:
         crossings = [moved_crossing(corner, constant, fraction) for corner in corners.values()]
         if not numpy.all(numpy.isfinite(crossings)):
             continue
@@ -182,10 +183,13 @@ def main(argv):
     parser.add_argument("replica")
     parser.add_argument("--margin", type=float, default=0.2)
     parser.add_argument("--fraction", type=float, default=FRACTION)
+    parser.add_argument("--constant", type=float, help="threshold's constant c held, V")
     arguments = parser.parse_args(argv)
+    constants = CONSTANTS_V if arguments.constant is None else [arguments.constant]
     try:
         corners = read_corners(pathlib.Path(arguments.sweep), pathlib.Path(arguments.replica))
-        error, alpha, beta, constant = fit(corners, arguments.margin, arguments.fraction)
+        error, alpha, beta, constant = fit(corners, arguments.margin, arguments.fraction,
+                                             constants)
     except (FitError, OSError) as problem:
         print(f"replica_fit.py: {problem}", file=sys.stderr)
         return 1

@@ -93,3 +93,25 @@ def test_threshold_follows_the_supply(tmp_path):
     # Vth = k VDD + c holds 12/19 of the supply at 1.8 V.
     slope = figures["threshold_slope"]
     assert abs(slope * 1.8 + figures["threshold_constant_v"] - 1.8 * FRACTION) < 0.002
+
+
+def test_constant_held(tmp_path):
+    # Held at 0 V, the threshold cannot give the 1.98 V point its two codes.
+    crossings = {"low": 12.0, "high": 12.0, "typical": 12.0}
+    supplies = {"low": 1.62, "high": 1.98, "typical": 1.8}
+    shifts = {"low": -1.0, "high": 1.0}
+    write_runs(tmp_path, crossings=crossings, supplies=supplies, shifts=shifts)
+    code, free, _, _ = run(tmp_path, "--margin", "0", "--fraction", str(FRACTION))
+    assert code == 0
+    code, held, _, _ = run(tmp_path, "--margin", "0", "--fraction", str(FRACTION),
+                           "--constant", "0")
+    assert code == 0
+    assert held["threshold_constant_v"] == 0
+    assert held["threshold_slope"] == round(FRACTION, 4)
+    assert held["worst_error_pct"] > free["worst_error_pct"] + 1
+
+
+def test_garbled_constant_fails(tmp_path):
+    write_runs(tmp_path)
+    code, figures, _, error = run(tmp_path, "--constant", "low")
+    assert code != 0 and not figures and "constant" in error
