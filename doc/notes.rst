@@ -616,6 +616,46 @@ vref source. It is not fixed. A mirror whose diode side sees the output's
 Vsd, or a smaller leg current, would take it back inside the row, and the
 pending list records it under the crossings.
 
+1.21 S3 mirror back to pfet_01v8
+--------------------------------
+
+The S3 follower's mirror of note 1.19 was pfet_01v8_lvt, a device that the
+specification does not name. It is again pfet_01v8 at L 0.2, two devices of
+750 um on each side. At sf_cold its Vsg is 1.10 V, so M1 keeps 174 mV at
+rest and about 49 mV at the peak of the 55 MHz pair. M1 and the tail share
+0.145 V of room at the peaks, whatever the pair's Vgs. The loop crosses at
+1.08 GHz at slow_hot and at 1.07 GHz or more at all 52 crossings.
+im3_band_edge reads -37.5 dBc at sf_cold and stays open.
+
+Three attempts were made within pfet_01v8, each at sf_cold. L 0.18 at
+1980 um a side read -42.6 dBc, with the loop at 1.01 GHz and 33 um fingers
+that break LU.3. The same with a 500 um pair read -43.7 dBc with the loop at
+0.95 GHz. L 0.15 at 1500 um a side read -46.0 dBc, but its gain error of
+0.12 took S3's Q to 0.84 to 0.90, the cutoff to 65.0 MHz and the droop to
+1.86 dB, so it was not taken. At lengths below 0.19 the kit's generator
+draws fingers at a 0.48 um pitch, not 0.475 um, so a shorter mirror needs
+max(L, 0.19) + 0.29 in the layout script.
+
+1.22 The passband rose above its 1 MHz gain
+-------------------------------------------
+
+The calibrated response stood 0.88 to 1.69 dB above its 1 MHz gain between
+1 and 60 MHz at the five sign-off corners, against the own row
+passband_rise of 0.5 dB. An ideal cascade with the section bench's f0 and Q
+gives 0.01 dB. S3's input loads S2's follower near S3's pole, so S2's gain
+in the cascade climbs 1.3 dB at 57 MHz at tt, code 13. With S3 fed through
+an ideal buffer in a diagnostic copy, S2 rose 0.33 dB and the filter
+0.30 dB. Placement is therefore judged on AC runs of the real circuit at
+each corner's 75 MHz code, which reproduce the calibrated rise and cutoff
+at every corner (1.210 dB at tt and 1.688 dB at fast_cold).
+
+S1 at five resistor units and S2 at three, with the S1 and S2 banks
+resized, read 0 to 0.32 dB at the five corners on the cascade. S2's Q then
+falls to 0.654 at code 31 at slow_cold and sf_cold, below its row, because
+the C1 gates' Ron weighs more at S2's higher f0. Wider gates raise Q at
+code 0 as much as at code 31. The placement was not taken, and
+passband_rise stands open.
+
 2. Benches and logic
 ====================
 
@@ -722,6 +762,16 @@ returns one entry for each window. scripts/plot.py still took the old
 pair of tones and start, and make plots stopped on the CI run of the
 final design. It now draws the first window, from its start to its stop.
 No test covered the plot's reading of the log.
+
+2.14 d_cosim's stored outputs
+-----------------------------
+
+d_cosim keeps the last value of each output in event state that it never
+initialises, and drops an output's first change when the stale value
+happens to equal it. The logic bench returned code 11 for target 12 under
+an empty environment. The bench's wrapper now drives every output high and
+then low within reset, and make test-sar runs the bench in the caller's and
+an empty environment and fails when they differ.
 
 3. Layout
 =========
