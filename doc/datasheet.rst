@@ -17,15 +17,16 @@ image at 148 MHz.
 
 Each half of the differential path is a single-ended cascade of three
 unity-gain Sallen-Key sections, designed for Q of 0.518, 0.707 and 1.932,
-lowest first. As simulated at the five sign-off corners they reach
-0.510 to 0.529, 0.699 to 0.740 and 1.137 to 1.266 (section 5.3). S3 falls short of its
-Q for the reason derived in section 5.4, and S1 and S2 are retuned around
-it. The two halves are matched, so no common-mode feedback is needed.
+lowest first. As simulated at the five sign-off corners they reach 0.510 to
+0.529, 0.683 to 0.737 and 1.112 to 1.251 (section 5.3). S3 falls short of
+its Q for the reason derived in section 5.4, and S1 and S2 are retuned
+around it. The two halves are matched, so no common-mode feedback is
+needed.
 Every section holds two res_high_po resistors, two switched cap_mim_m3_1
 banks and one closed-loop unity-gain buffer. The buffer is a
 feedback-linearised follower: a source-coupled nfet_01v8_lvt pair with a
-pfet mirror load (pfet_01v8 in S1 and S2, pfet_01v8_lvt in S3) and an
-nfet_01v8 tail, with its output tied to its inverting input.
+pfet_01v8 mirror load and an nfet_01v8 tail, with its output tied to its
+inverting input.
 
 At start-up a replica RC, built from the filter's resistor and capacitor
 units, is charged for one period of the 52 MHz clock and compared by a
@@ -127,8 +128,8 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
    * - buffer_s3
      - xschem, drawn
      - Follower of S3. Pair 800 um at L 0.3 in deep n-well with its body at
-       its source, mirror of pfet_01v8_lvt 920 um a side at L 0.5, tail of
-       45 bias diodes (4.5 mA) in three devices
+       its source, mirror of pfet_01v8, 1500 um a side at L 0.2 in two
+       devices, tail of 45 bias diodes (4.5 mA) in three devices
    * - capbank_s1c1 to capbank_s3c2
      - xschem
      - One sheet a bank with bus-named units. C(code) = C(0) (1 + s
@@ -171,7 +172,8 @@ buffer_s3, capbank_s3c1 and capbank_s3c2.
 The sections use the resistor units and bank steps below. One unit is
 res_high_po of 2 um by 4.15 um, 874 Ohm at tt. The follower's input
 capacitance is a share of each C2 that does not scale with the code, and
-S3's C2 at code 0 is that input alone (313 to 378 fF over the corners).
+S3's C2 at code 0 is that input alone (363 to 406 fF over the five
+sign-off corners in the loop bench of the last CI run).
 S1's and S2's C1 banks step faster than their C2 banks, which holds their
 Q over the code against the followers' input (section 5.3).
 
@@ -192,14 +194,14 @@ Q over the code against the followers' input (section 5.3).
      - 4
      - 6.05% and 3.6%
      - 1.0
-     - 115
+     - 114
    * - S2
      - 0.707
      - 4
      - 4
      - 5.87% and 3.37%
      - 1.0
-     - 115
+     - 114
    * - S3
      - 1.932
      - 1
@@ -278,28 +280,23 @@ replica's crossing code m and the threshold's constant c together, such
 that the calibrated cutoff stays nearest 75 MHz at every point, with each
 point's code moved 0.2 step either way for offsets. The fit gave alpha
 -0.06, beta 1.000 and c 0.230 V, built as 0.225 V, with a worst error of
-4.31% on the filter before the S3 mirror of section 3. The replica's fixed
-plate is 24.170 um and its unit 5.230 um. It crosses within 0.06 step of
-the law at all 25 points. On the final filter the same replica puts the
-25 points at -1.69 to +3.65% from 75 MHz, and the crossings sit -0.84 to
-+1.56 steps from each point's continuous 75 MHz code, +0.10 on average.
-A fit on the final filter alone would give c of 0.195 V and 2.38%, and was
-not built. Any change to a section, a buffer, a bank or the drawn cell
-needs the fit again.
+4.31%. It was made on the filter of section 3, with a threshold divider of
+6, 12 and 12 units at the same ratio. The replica's fixed plate is 24.170
+um and its unit 5.230 um. It crosses within 0.06 step of the law at all 25
+points. The residuals of the built replica at the 25 points were last
+measured on the earlier pfet_01v8_lvt mirror, not rerun. Any change to a
+section, a buffer, a bank or the drawn cell needs the fit again.
 
-The plot below shows the filter's cutoff at every code at tt and at the
-two slow corners, with the code that the calibration chose, from the
-code sweep of the last ``make replicafit`` and the ``signoff run`` of
-section 5 (extracted core_q193).
-
-.. image:: plots/codes.png
+The plot of the filter's cutoff at every code (doc/plots/codes.png, drawn
+by ``make plots`` after ``make codesweep``) was measured on the earlier
+pfet_01v8_lvt mirror, not rerun, and is not shown here.
 
 5. Results
 ==========
 
 All figures in this section come from ``signoff run signoff/assefil.toml``
-(the run that ``make test`` makes, run in CI on a clean clone) at the four
-locked corners and sf_cold. S3 is the extracted core_q193 (capacitance
+in the last ``.ci/run`` (``make test`` on a clean clone, 2026-12-24) at the
+four locked corners and sf_cold. S3 is the extracted core_q193 (capacitance
 only). S1, S2, the calibrator and the rest are schematics with junction
 areas and estimated wire loads. No figure in this section comes from the
 model, whose comparison with the transistors is in section 7.
@@ -328,57 +325,58 @@ analysis.
      - Cycles
    * - tt
      - 13
-     - 74.72
-     - 32.4
-     - -0.81
-     - -1.05
-     - 24.8
-     - 0.915
+     - 74.18
+     - 32.3
+     - -0.68
+     - -1.07
+     - 24.9
+     - 0.904
      - 23
    * - slow_cold
      - 25
-     - 75.51
-     - 31.5
-     - -1.04
-     - -1.13
+     - 75.04
+     - 31.6
+     - -0.97
+     - -1.14
      - 20.0
-     - 0.878
+     - 0.868
      - 23
    * - slow_hot
      - 4
-     - 75.12
-     - 31.3
-     - -0.52
+     - 74.76
+     - 31.2
+     - -0.48
      - -1.09
      - 29.3
-     - 0.901
+     - 0.892
      - 23
    * - fast_cold
      - 27
-     - 75.95
+     - 74.75
      - 32.5
-     - -1.40
-     - -1.14
+     - -1.00
+     - -1.22
      - 20.2
-     - 0.930
+     - 0.918
      - 23
    * - sf_cold
      - 25
-     - 75.05
-     - 31.8
-     - -0.81
-     - -1.32
+     - 73.23
+     - 32.2
+     - -0.41
+     - -1.40
      - 20.2
-     - 0.870
+     - 0.859
      - 23
 
 A negative droop is a rise at 60 MHz above the 1 MHz gain. The passband
-stands up to 1.40 dB high at 60 MHz at fast_cold, with S1 and S2 at their
-full Q and S3's low (section 5.3).
+stands 1.00 dB high at 60 MHz at fast_cold, and up to 1.44 dB high between
+1 and 60 MHz there (own row passband_rise), with S1 and S2 at their full Q
+and S3's low (section 5.3).
 
-Over ten mismatch samples at tt the calibrated cutoff lay between 74.32
-and 75.01 MHz, and over ten at slow_hot, where the code is lowest and one
-step largest, between 74.78 and 75.44 MHz. The comparator's input offset
+Over ten mismatch samples at tt the calibrated cutoff lay between 73.49
+and 74.47 MHz, and over ten at slow_hot, where the code is lowest and one
+step largest, between 74.09 and 75.02 MHz. The comparator's input offset
 over ten samples at tt was -6.46 to +3.58 mV.
 
 .. image:: plots/response.png
@@ -408,50 +406,54 @@ input device and tail at the operating point.
      - Headroom (mV)
      - Replica crossing
    * - tt
-     - -70.2
-     - -54.8
-     - 21.57
-     - 1.17
-     - 74.7
-     - 247
+     - -70.0
+     - -54.7
+     - 21.53
+     - 1.23
+     - 73.0
+     - 242
      - 13.46
    * - slow_cold
-     - -60.5
-     - -49.1
-     - 18.31
-     - 1.38
-     - 74.3
-     - 172
+     - -58.0
+     - -44.9
+     - 18.26
+     - 1.36
+     - 73.5
+     - 164
      - 25.05
    * - slow_hot
-     - -65.8
-     - -53.3
-     - 19.53
-     - 1.04
-     - 75.5
-     - 224
+     - -65.0
+     - -52.0
+     - 19.50
+     - 1.08
+     - 73.8
+     - 218
      - 4.23
    * - fast_cold
-     - -74.1
-     - -56.4
-     - 23.34
-     - 1.37
-     - 73.6
+     - -74.0
+     - -56.8
+     - 23.28
+     - 1.45
+     - 72.4
      - 255
      - 27.83
    * - sf_cold
-     - -51.8
-     - -44.9
-     - 18.99
-     - 1.47
-     - 72.8
+     - -47.9
+     - -37.4
+     - 18.95
+     - 1.43
+     - 73.0
      - 174
      - 24.97
 
 The lowest loop crossing is the S3 follower's at slow_hot with the
-extracted cell, 4% above the specification's 1 GHz. IM3 at 55 and 56 MHz
-is the own row im3_band_edge, which misses its -45 dBc by 0.1 dB at
-sf_cold (notes, section 1.19).
+extracted cell, at code 31. The loop bench drives fb from an ideal source,
+which leaves the follower's own input off its output and reads the
+crossing high. Opened with voltage and current injection, S3's follower at
+slow_hot falls below 1 GHz at the highest codes, which the calibration
+does not choose at that corner (notes, section 1.23). IM3 at 55 and 56 MHz
+is the own row im3_band_edge, which reads -37.4 dBc at sf_cold and
+-44.86 dBc at slow_cold against -45 dBc (notes, section 1.21).
 
 .. image:: plots/twotone.png
 
@@ -472,8 +474,8 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - Status
    * - Calibrated cutoff within 5% (cutoff_centred)
      - 71.25 to 78.75 MHz
-     - 75.95 MHz
-     - fast_cold
+     - 73.23 MHz
+     - sf_cold
      - met
    * - Replica crossing code
      - 2 to 29
@@ -482,12 +484,12 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - Headroom
      - at least 150 mV
-     - 172 mV
+     - 164 mV
      - slow_cold
      - met
    * - Output common mode
      - 0.85 to 0.95 V
-     - 0.870 V
+     - 0.859 V
      - sf_cold
      - met
    * - Code in the AC phase against the chosen code
@@ -507,13 +509,13 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - Q of S2 at codes 0 and 31
      - 0.707 within 5%
-     - 0.740
+     - 0.737
      - tt
      - met
    * - Q of S3 at codes 0 and 31
      - 1.932 within 5%
-     - 1.137
-     - slow_cold
+     - 1.112
+     - sf_cold
      - missed
    * - Sections settle after a 10 mV step
      - settled
@@ -522,12 +524,17 @@ corner. The missed ones stand in signoff/pending with their attempts.
      - met
    * - 75 MHz inside each section's trim range
      - at least 0%
-     - -16.0%
-     - slow_cold
+     - -16.5%
+     - fast_cold
+     - missed
+   * - Passband rise above the 1 MHz gain, 1 to 60 MHz (passband_rise)
+     - at most 0.5 dB
+     - 1.44 dB
+     - fast_cold
      - missed
    * - IM3 at 55 and 56 MHz (im3_band_edge)
      - at most -45 dBc
-     - -44.9 dBc
+     - -37.4 dBc
      - sf_cold
      - missed
    * - C1 switch Ron C against 1/w0
@@ -539,17 +546,18 @@ corner. The missed ones stand in signoff/pending with their attempts.
 The sections' Q is read at the -90 degree point of each section's
 response. The followers' input conductance and phase lag add a fixed
 term to each section's damping that weighs most where the capacitors are
-small, so S1's and S2's C1 banks step faster than their C2 banks, and
-their Q then holds within 0.510 to 0.529 and 0.699 to 0.740 over the code
-and the corners. S3's Q, 1.137 to 1.266, is capped by its follower's gain
-error and input capacitance (section 5.4), and the drawn cell's wiring
-lowers it further (section 9). S1 and S2 are tuned so that the cascade
-meets the cutoff, droop and image rows with S3 as it is, which puts their
-own f0 well above 75 MHz at the calibrated code. The trim-range row,
-written for sections each tuned to 75 MHz, is therefore missed at the cold
-corners, where the code is 25 to 27. The specification's stretch goals are
-missed: IM3 -51.8 dBc at sf_cold against -55 dBc, and noise 24.8 nV/rtHz
-at tt and 29.3 at slow_hot against 20 nV/rtHz.
+small, so S1's and S2's C1 banks step faster than their C2 banks, and their
+Q then holds within 0.510 to 0.529 and 0.683 to 0.737 over the code and the
+corners. S3's Q, 1.112 to 1.251, is capped by its follower's gain error and
+input capacitance (section 5.4), and the drawn cell's wiring lowers it
+further (section 9). S1 and S2 are tuned so that the cascade meets the
+cutoff, droop and image rows with S3 as it is, which puts their own f0 well
+above 75 MHz at the calibrated code. The trim-range row, written for
+sections each tuned to 75 MHz, is therefore missed at the cold corners,
+where the code is 25 to 27. The same tuning lifts the passband above its 1
+MHz gain at every corner (notes, section 1.22). The specification's stretch
+goals are missed: IM3 -47.9 dBc at sf_cold against -55 dBc, and noise 24.9
+nV/rtHz at tt and 29.3 at slow_hot against 20 nV/rtHz.
 
 5.4 Q ceiling of a unity-gain section
 -------------------------------------
@@ -562,10 +570,10 @@ section's damping gains e R1 C1, with e = (1 - K) + Rout/R1. Its Q is then
 with n = R2/R1 and r = C1/C2. Q is highest at r = (1 + n)/e, where it is
 sqrt(n/(1 + n)) / (2 sqrt(e)), and C2 cannot fall below the follower's
 input capacitance. The table below gives S3's figures at the five
-sign-off corners, from the bench model's block runs on the final design
-(``signoff sim signoff/assefil.toml model --corner tt,slow_cold,slow_hot,
-fast_cold,sf_cold --samples 0``, schematic followers and extracted
-core_q193), with n = 1. C2 is the bank's share plus the follower's input.
+sign-off corners, computed from the parameters that the model bench fitted
+to its block runs in the same CI run (schematic followers and extracted
+core_q193), with n = 1 and the built ratio at codes 0 and 31. C2 is the
+bank's share plus the follower's input.
 
 .. list-table::
    :header-rows: 1
@@ -581,58 +589,58 @@ core_q193), with n = 1. C2 is the bank's share plus the follower's input.
      - C1/C2 built
      - Q from the formula
    * - tt
-     - 0.0384
-     - 25.5
-     - 367
-     - 0.0675
-     - 1.361
-     - 29.6
-     - 12.2 to 12.7
-     - 1.237 to 1.247
-   * - slow_cold
-     - 0.0413
-     - 24.1
-     - 376
-     - 0.0744
-     - 1.296
-     - 26.9
-     - 11.6 to 12.5
-     - 1.189 to 1.207
-   * - slow_hot
-     - 0.0416
-     - 29.4
+     - 0.0405
+     - 26.1
      - 364
-     - 0.0706
-     - 1.331
-     - 28.3
-     - 11.2 to 13.1
-     - 1.198 to 1.238
-   * - fast_cold
-     - 0.0364
-     - 21.6
+     - 0.0703
+     - 1.333
+     - 28.4
+     - 11.6 to 12.6
+     - 1.209 to 1.231
+   * - slow_cold
+     - 0.0426
+     - 25.0
      - 376
-     - 0.0657
-     - 1.379
-     - 30.4
-     - 11.2 to 13.8
-     - 1.223 to 1.278
+     - 0.0769
+     - 1.275
+     - 26.0
+     - 11.8 to 12.0
+     - 1.181 to 1.185
+   * - slow_hot
+     - 0.0419
+     - 29.9
+     - 360
+     - 0.0714
+     - 1.323
+     - 28.0
+     - 11.2 to 12.7
+     - 1.195 to 1.227
+   * - fast_cold
+     - 0.0450
+     - 22.1
+     - 375
+     - 0.0751
+     - 1.290
+     - 26.6
+     - 10.3 to 13.7
+     - 1.156 to 1.223
    * - sf_cold
-     - 0.0435
-     - 23.3
-     - 381
-     - 0.0754
-     - 1.288
-     - 26.5
-     - 10.5 to 12.3
-     - 1.160 to 1.198
+     - 0.0521
+     - 24.4
+     - 401
+     - 0.0854
+     - 1.210
+     - 23.4
+     - 9.9 to 12.4
+     - 1.105 to 1.152
 
-The ceiling is 1.29 to 1.38, against the 1.932 wanted, and the built
-ratio of 10 to 14 gives 1.16 to 1.28 by the formula, close to the section
-bench's 1.137 to 1.266. Reaching 1.932 needs e below 0.034, half of today's,
-at a C1/C2 of about 60, which with C2 at the follower's input takes C1 to
-about 22 pF. Any capacitance added to S3's C2 at equal R lowers its Q
-further, so where the followers' input share is to shrink, S1's C2 comes
-first.
+The ceiling is 1.21 to 1.33, against the 1.932 wanted, and the built ratio
+of 10 to 14 gives 1.11 to 1.23 by the formula, close to the section bench's
+1.112 to 1.251. Reaching 1.932 needs e below 0.034, less than half of
+today's, at a C1/C2 of about 60, which with C2 at the follower's input
+takes C1 to about 22 to 24 pF. Any capacitance added to S3's C2 at equal R
+lowers its Q further, so where the followers' input share is to shrink,
+S1's C2 comes first.
 
 6. Crossings
 ============
@@ -647,468 +655,10 @@ split the resistors from the capacitors at ss hot and ff cold, and tt make
 52. Case 1 of the design review's section 5 (fs, 1.98 V, -40 C, passives
 low) is fs_high_supply_cold_low_passives.
 
-The session ran the target in two parts on the final design,
-``make crossings CROSSING_BENCHES="calibration replica" JOBS=5`` and
-``make crossings CROSSING_BENCHES="section headroom switch loop" JOBS=8``,
-each with its own CROSSING_OUT. The two-tone bench was not run at the
-crossings. It runs at the five sign-off corners in CI (section 5.2). The
-table below gives the calibration and the replica at every point, sorted
-as the Makefile lists them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 6 9 9 8 8 8
-
-   * - Point
-     - Process, supply, temperature, passives
-     - Code
-     - Replica crossing
-     - Cutoff (MHz)
-     - Droop (dB)
-     - Image (dB)
-     - Output common mode (V)
-   * - tt
-     - tt, 1.8 V, 27 C, typical
-     - 13
-     - 13.46
-     - 74.72
-     - -0.81
-     - 32.4
-     - 0.915
-   * - tt_low_supply_cold_low_passives
-     - tt, 1.62 V, -40 C, low
-     - 25
-     - 24.76
-     - 75.75
-     - -1.10
-     - 31.6
-     - 0.881
-   * - tt_low_supply_cold_high_passives
-     - tt, 1.62 V, -40 C, high
-     - 5
-     - 5.34
-     - 76.22
-     - -0.20
-     - 29.5
-     - 0.881
-   * - tt_low_supply_hot_low_passives
-     - tt, 1.62 V, 85 C, low
-     - 22
-     - 22.45
-     - 75.02
-     - -1.29
-     - 32.8
-     - 0.907
-   * - tt_low_supply_hot_high_passives
-     - tt, 1.62 V, 85 C, high
-     - 4
-     - 4.09
-     - 74.50
-     - -0.35
-     - 31.5
-     - 0.906
-   * - tt_high_supply_cold_low_passives
-     - tt, 1.98 V, -40 C, low
-     - 28
-     - 27.97
-     - 75.25
-     - -1.47
-     - 33.1
-     - 0.923
-   * - tt_high_supply_cold_high_passives
-     - tt, 1.98 V, -40 C, high
-     - 7
-     - 7.26
-     - 75.42
-     - -0.52
-     - 31.5
-     - 0.922
-   * - tt_high_supply_hot_low_passives
-     - tt, 1.98 V, 85 C, low
-     - 25
-     - 25.57
-     - 73.75
-     - -1.55
-     - 34.8
-     - 0.947
-   * - tt_high_supply_hot_high_passives
-     - tt, 1.98 V, 85 C, high
-     - 5
-     - 5.84
-     - 74.75
-     - -0.69
-     - 32.3
-     - 0.947
-   * - slow_cold
-     - ss, 1.62 V, -40 C, low
-     - 25
-     - 25.05
-     - 75.51
-     - -1.04
-     - 31.5
-     - 0.878
-   * - ss_low_supply_cold_high_passives
-     - ss, 1.62 V, -40 C, high
-     - 5
-     - 5.49
-     - 76.56
-     - -0.30
-     - 29.4
-     - 0.878
-   * - ss_low_supply_hot_low_passives
-     - ss, 1.62 V, 85 C, low
-     - 22
-     - 22.72
-     - 75.17
-     - -1.33
-     - 32.6
-     - 0.901
-   * - slow_hot
-     - ss, 1.62 V, 85 C, high
-     - 4
-     - 4.23
-     - 75.12
-     - -0.52
-     - 31.3
-     - 0.901
-   * - ss_high_supply_cold_low_passives
-     - ss, 1.98 V, -40 C, low
-     - 28
-     - 28.37
-     - 75.72
-     - -1.59
-     - 32.9
-     - 0.917
-   * - ss_cold_high_supply_high_passives
-     - ss, 1.98 V, -40 C, high
-     - 7
-     - 7.41
-     - 76.14
-     - -0.69
-     - 31.3
-     - 0.916
-   * - ss_high_supply_hot_low_passives
-     - ss, 1.98 V, 85 C, low
-     - 25
-     - 25.83
-     - 74.18
-     - -1.69
-     - 34.5
-     - 0.940
-   * - ss_hot_high_supply
-     - ss, 1.98 V, 85 C, high
-     - 5
-     - 5.97
-     - 75.51
-     - -0.91
-     - 32.1
-     - 0.939
-   * - ff_cold_low_supply
-     - ff, 1.62 V, -40 C, low
-     - 24
-     - 24.49
-     - 76.49
-     - -1.05
-     - 31.0
-     - 0.884
-   * - ff_low_supply_cold_high_passives
-     - ff, 1.62 V, -40 C, high
-     - 5
-     - 5.19
-     - 75.33
-     - -0.01
-     - 29.8
-     - 0.884
-   * - ff_hot_low_supply_low_passives
-     - ff, 1.62 V, 85 C, low
-     - 22
-     - 22.28
-     - 74.49
-     - -1.12
-     - 33.1
-     - 0.913
-   * - ff_hot_low_supply
-     - ff, 1.62 V, 85 C, high
-     - 4
-     - 4.00
-     - 73.52
-     - -0.10
-     - 31.9
-     - 0.913
-   * - fast_cold
-     - ff, 1.98 V, -40 C, low
-     - 27
-     - 27.83
-     - 75.95
-     - -1.40
-     - 32.5
-     - 0.930
-   * - ff_high_supply_cold_high_passives
-     - ff, 1.98 V, -40 C, high
-     - 7
-     - 7.13
-     - 74.39
-     - -0.25
-     - 31.8
-     - 0.929
-   * - ff_high_supply_hot_low_passives
-     - ff, 1.98 V, 85 C, low
-     - 25
-     - 25.38
-     - 73.15
-     - -1.32
-     - 35.1
-     - 0.958
-   * - ff_high_supply_hot_high_passives
-     - ff, 1.98 V, 85 C, high
-     - 5
-     - 5.73
-     - 73.75
-     - -0.40
-     - 32.7
-     - 0.957
-   * - sf_cold
-     - sf, 1.62 V, -40 C, low
-     - 25
-     - 24.97
-     - 75.05
-     - -0.81
-     - 31.8
-     - 0.870
-   * - sf_low_supply_cold_high_passives
-     - sf, 1.62 V, -40 C, high
-     - 5
-     - 5.54
-     - 75.11
-     - 0.07
-     - 29.7
-     - 0.870
-   * - sf_low_supply_hot_low_passives
-     - sf, 1.62 V, 85 C, low
-     - 22
-     - 22.54
-     - 74.61
-     - -1.08
-     - 32.7
-     - 0.897
-   * - sf_hot
-     - sf, 1.62 V, 85 C, high
-     - 4
-     - 4.16
-     - 73.91
-     - -0.16
-     - 31.5
-     - 0.896
-   * - sf_high_supply_cold_low_passives
-     - sf, 1.98 V, -40 C, low
-     - 28
-     - 28.04
-     - 75.04
-     - -1.30
-     - 33.0
-     - 0.914
-   * - sf_high_supply_cold_high_passives
-     - sf, 1.98 V, -40 C, high
-     - 7
-     - 7.18
-     - 75.14
-     - -0.38
-     - 31.4
-     - 0.913
-   * - sf_high_supply_hot_low_passives
-     - sf, 1.98 V, 85 C, low
-     - 25
-     - 25.61
-     - 73.59
-     - -1.40
-     - 34.6
-     - 0.939
-   * - sf_high_supply_hot_high_passives
-     - sf, 1.98 V, 85 C, high
-     - 5
-     - 5.87
-     - 74.53
-     - -0.57
-     - 32.2
-     - 0.938
-   * - fs_cold
-     - fs, 1.62 V, -40 C, low
-     - 25
-     - 24.65
-     - 75.89
-     - -1.25
-     - 31.8
-     - 0.892
-   * - fs_low_supply_cold_high_passives
-     - fs, 1.62 V, -40 C, high
-     - 5
-     - 5.26
-     - 76.58
-     - -0.35
-     - 29.6
-     - 0.891
-   * - fs_low_supply_hot_low_passives
-     - fs, 1.62 V, 85 C, low
-     - 22
-     - 22.38
-     - 75.08
-     - -1.42
-     - 33.0
-     - 0.917
-   * - fs_hot
-     - fs, 1.62 V, 85 C, high
-     - 4
-     - 4.03
-     - 74.73
-     - -0.50
-     - 31.7
-     - 0.917
-   * - fs_high_supply_cold_low_passives
-     - fs, 1.98 V, -40 C, low
-     - 28
-     - 27.92
-     - 75.32
-     - -1.61
-     - 33.3
-     - 0.931
-   * - fs_high_supply_cold_high_passives
-     - fs, 1.98 V, -40 C, high
-     - 7
-     - 7.09
-     - 75.53
-     - -0.62
-     - 31.7
-     - 0.930
-   * - fs_high_supply_hot_low_passives
-     - fs, 1.98 V, 85 C, low
-     - 25
-     - 25.52
-     - 73.78
-     - -1.68
-     - 35.0
-     - 0.956
-   * - fs_high_supply_hot_high_passives
-     - fs, 1.98 V, 85 C, high
-     - 5
-     - 5.79
-     - 74.84
-     - -0.80
-     - 32.6
-     - 0.955
-   * - ss_minus20_high_supply_high_passives
-     - ss, 1.98 V, -20 C, high
-     - 7
-     - 7.23
-     - 75.61
-     - -0.72
-     - 31.8
-     - 0.920
-   * - ss_0_high_supply_high_passives
-     - ss, 1.98 V, 0 C, high
-     - 7
-     - 6.90
-     - 75.00
-     - -0.72
-     - 32.4
-     - 0.923
-   * - ss_hot_high_supply_typical_passives
-     - ss, 1.98 V, 85 C, typical
-     - 13
-     - 13.74
-     - 73.73
-     - -1.05
-     - 33.9
-     - 0.940
-   * - ss_low_supply_hot_high_resistors_low_capacitors
-     - ss, 1.62 V, 85 C, R high, C low
-     - 11
-     - 11.47
-     - 73.83
-     - -0.61
-     - 32.1
-     - 0.901
-   * - ss_low_supply_hot_low_resistors_high_capacitors
-     - ss, 1.62 V, 85 C, R low, C high
-     - 12
-     - 12.58
-     - 74.52
-     - -0.77
-     - 32.6
-     - 0.901
-   * - ss_high_supply_hot_high_resistors_low_capacitors
-     - ss, 1.98 V, 85 C, R high, C low
-     - 13
-     - 13.82
-     - 73.33
-     - -0.93
-     - 33.6
-     - 0.939
-   * - ss_high_supply_hot_low_resistors_high_capacitors
-     - ss, 1.98 V, 85 C, R low, C high
-     - 14
-     - 14.89
-     - 73.92
-     - -1.12
-     - 34.4
-     - 0.940
-   * - ff_low_supply_cold_high_resistors_low_capacitors
-     - ff, 1.62 V, -40 C, R high, C low
-     - 12
-     - 12.79
-     - 74.59
-     - -0.18
-     - 30.3
-     - 0.884
-   * - ff_low_supply_cold_low_resistors_high_capacitors
-     - ff, 1.62 V, -40 C, R low, C high
-     - 14
-     - 13.87
-     - 74.88
-     - -0.42
-     - 31.7
-     - 0.884
-   * - ff_high_supply_cold_high_resistors_low_capacitors
-     - ff, 1.98 V, -40 C, R high, C low
-     - 15
-     - 15.38
-     - 73.80
-     - -0.51
-     - 32.3
-     - 0.929
-   * - ff_high_supply_cold_low_resistors_high_capacitors
-     - ff, 1.98 V, -40 C, R low, C high
-     - 16
-     - 16.38
-     - 74.27
-     - -0.71
-     - 33.3
-     - 0.930
-
-
-The calibrated cutoff lies between 73.15 MHz (ff, 1.98 V, 85 C, passives
-low) and 76.58 MHz (fs, 1.62 V, -40 C, passives high) at all 52 points,
-inside cutoff_centred, and case 1 reads 75.32 MHz at code 28. Before the
-threshold of section 4.2 the same grid read 70.73 to 77.98 MHz at its 28
-new points, and case 1 81.50 MHz on an earlier filter. The replica crosses
-at 4.00 to 28.37, inside replica_range. Image attenuation is at least
-29.4 dB, noise at most 29.6 nV/rtHz and the droop row holds, with the
-passband up to 1.69 dB above its 1 MHz gain at 60 MHz (ss, 1.98 V, 85 C,
-passives low). The output common mode leaves its own row at the four ff
-and fs points at 1.98 V and 85 C, 0.956 to 0.958 V against at most
-0.95 V. The S3 mirror of section 3 raised it there by about 10 mV, and the
-threshold's leg lifts vref by about 4 mV through the bench's 1 kOhm. The
-pending list records it.
-
-The calibration ran over eight mismatch samples (seed 11) at the points
-of the highest and the lowest cutoff, with ``make crossings-mismatch``.
-At the highest, fs, 1.62 V, -40 C, passives high, the cutoff read 76.20
-to 77.20 MHz, and at the lowest, ff, 1.98 V, 85 C, passives low, 72.79 to
-73.67 MHz, every sample at the nominal code (5 and 25). Both stay inside
-cutoff_centred and the cutoff row. Case 1 was run over eight samples on
-the filter before the S3 mirror, 74.52 to 76.57 MHz at codes 27 and 28.
-
-The block benches at the 52 points give the figures below, as ranges over
-the points with the point of the worst figure.
+On the current design the target was run with CROSSING_BENCHES set to
+the loop and headroom benches, and every run at every point gave its
+figures. The table below gives the worst figure over the 52 points and
+the point where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -1116,49 +666,29 @@ the points with the point of the worst figure.
 
    * - Row
      - Limit
-     - Range over the points
+     - Worst over the points
      - Worst point
-   * - Loop crossing
+   * - Loop crossing, loop bench
      - at least 1 GHz
-     - 0.98 to 2.21 GHz
-     - fs, 1.62 V, 85 C, passives low
-   * - Phase margin
-     - at least 45 deg
-     - 72.1 to 96.5 deg
-     - sf, 1.98 V, -40 C, passives high
+     - 1.072 GHz
+     - ss, 1.62 V, 85 C, passives low
    * - Headroom
      - at least 150 mV
-     - 171 mV and more
+     - 160.8 mV
      - fs_cold
-   * - Q of S1
-     - 0.4921 to 0.5439
-     - 0.482 to 0.553
-     - ff, 1.62 V, -40 C, passives high
-   * - Q of S2
-     - 0.6717 to 0.7423
-     - 0.680 to 0.814
-     - ss, 1.98 V, 85 C, R low, C high
-   * - Q of S3
-     - 1.835 to 2.028
-     - 1.101 to 1.368
-     - ss, 1.62 V, 85 C, R low, C high
-   * - Trim range
-     - at least 0%
-     - -16.0 to +39.9%
-     - slow_cold
-   * - C1 switch Ron C
-     - at most 1%
-     - 0.75 to 14.8%
-     - ss, 1.62 V, -40 C, passives high
 
-The loop crossing falls to 0.98 GHz at fs, 1.62 V, 85 C, passives low,
-below the specification's 1 GHz, where the S3 mirror at L 0.5 slows the
-S3 follower (notes, section 1.19). At ff, 1.98 V, -40 C, R low and C high
-the loop bench had not finished after 30 minutes in this run, which ran
-at the lowest priority beside CI, so that point has no loop figure. S2's
-Q leaves its own row at 37 of 104 readings, mostly at 1.98 V, and S1's at
-8, at 1.62 V and cold with the passives high. Settling holds at every
-point. The pending list records these under the crossings.
+The loop bench drives fb from an ideal source, which reads the crossing
+high (section 5.2). Opened by voltage and current injection at ss, 1.62 V,
+85 C with the passives low, the calibrated code 22 reads 0.998 GHz, below
+the specification's 1 GHz, and the pending list records that point.
+
+The calibration, replica, section, switch and mismatch runs at the
+crossings were measured on the earlier pfet_01v8_lvt mirror, not rerun,
+and their figures are not given here. The two-tone bench was not run at
+the crossings. It runs at the five sign-off corners in CI (section 5.2).
+The pending list holds what that earlier run found outside the rows, the
+output common mode at 1.98 V and 85 C and S1's and S2's Q at some points,
+until the run is repeated on the current design.
 
 7. Real-number model
 ====================
@@ -1200,20 +730,19 @@ The command bench ``model`` (scripts/model.py) takes every parameter from
 block simulations at the same corner in the same run, with the extracted
 core_q193. The cascade's AC response at codes 0, 8, 16 and 31 gives C1
 and C2 of each section, between which they follow the code linearly. The
-buffers' AC and DC runs give K, Rout, the input capacitance, the
-transfer's terms and the pair's error terms, the loop bench gives each
-loop's crossing, a sweep of each C1 gate gives its Ron against voltage, and
-the calibrator's transient runs give the replica's crossing at code 0 and
-at each single bit, taken before any strobe so that the comparator's
-kickback does not enter it, and so each bit's capacitance, the flops'
-delays and the comparator's offset. The
-same bench then runs the transistor calibration of section 5. The
-specification holds the two cutoffs within 5%. The table below is from
-the bench's run at the five sign-off corners on the final design, the
-first step of ``make im3sweep`` (``signoff sim signoff/assefil.toml model
---corner tt,slow_cold,slow_hot,fast_cold,sf_cold -j 3 --samples 0``), with
+buffers' AC runs give K, Rout and the input capacitance, and the
+calibrator's transient runs give the replica's crossing at code 0 and at
+each single bit, taken before any strobe so that the comparator's kickback
+does not enter it, and so each bit's capacitance, the flops' delays and
+the comparator's offset. The records of sections 7.3 and 7.4 add the
+distortion terms (``--at distortion=1``). The buffers' DC runs then give
+the transfer's terms and the pair's error terms, the loop bench gives each
+loop's crossing, and a sweep of each C1 gate gives its Ron against
+voltage. The same bench then runs the transistor calibration of section 5.
+The specification holds the two cutoffs within 5%. The table below is
+from the model bench of the last CI run at the five sign-off corners, with
 the extracted core_q193 in both the blocks' runs and the transistor
-calibration. The final CI run's figures are in the README.
+calibration.
 
 .. list-table::
    :header-rows: 1
@@ -1227,46 +756,45 @@ calibration. The final CI run's figures are in the README.
      - Error (%)
    * - tt
      - 13
-     - 74.96
+     - 74.43
      - 13
-     - 74.72
-     - 0.32
+     - 74.18
+     - 0.34
    * - slow_cold
      - 25
-     - 76.74
+     - 76.27
      - 25
-     - 75.51
-     - 1.63
+     - 75.04
+     - 1.64
    * - slow_hot
      - 4
-     - 75.73
+     - 75.38
      - 4
-     - 75.12
-     - 0.80
+     - 74.76
+     - 0.84
    * - fast_cold
      - 27
-     - 76.88
+     - 75.63
      - 27
-     - 75.95
-     - 1.23
+     - 74.75
+     - 1.17
    * - sf_cold
      - 25
-     - 76.01
+     - 74.08
      - 25
-     - 75.05
-     - 1.27
+     - 73.23
+     - 1.16
 
-In the same run the model's calibration and cutoff took 2.6 to 3.4
-CPU-seconds at each corner, and the transistor calibration 122 to 146, so
-the model ran 43 to 54 times faster. The blocks' own simulations for the
-parameters, 238 to 642 CPU-seconds since the distortion terms added the
-loop and switch sweeps, are counted in neither figure.
+In the same run the model's calibration and cutoff took 2.7 to 4.4
+CPU-seconds at each corner, and the transistor calibration 152 to 185, so
+the model ran 42 to 68 times faster. The blocks' own simulations for the
+linear parameters, 81 to 98 CPU-seconds, are counted in neither figure.
 
 Before the banks of section 3 took their present steps, the bench was
 also run once at the eleven crossings of bench/crossings.toml outside CI,
 with ``signoff sim bench/crossings.toml model``. The model chose the
 transistors' code at every one and its cutoff lay within 0.24 to 1.25% of
-theirs. That run was not repeated on the final design.
+theirs. That run was not repeated on the current design.
 
 7.3 IM3 across the band
 -----------------------
@@ -1277,11 +805,12 @@ differential each, to the model at each corner, with the lower tone from 2
 to 59 MHz. Beside it, the transistors' two-tone bench runs at 19 and
 20 MHz, 40 and 41 MHz and 55 and 56 MHz at each corner. The record is
 doc/records/im3sweep.csv, with its command, date and each transistor
-point's difference from the model. It was made on the design before the
-S3 mirror of section 3 and the threshold of section 4.2. Its steps were run
-by hand with the Makefile's commands, and the record was not made again
-on the final design, whose transistor figures at 19 and 20 MHz and at 55
-and 56 MHz are in section 5.2.
+point's difference from the model. It was made on an earlier filter with
+the S3 mirror of section 3 but before the threshold of section 4.2, so its
+codes differ from today's at three corners. Its steps were run by hand
+with the Makefile's commands, and the record was not made again on the
+current design, whose transistor figures at 19 and 20 MHz and at 55 and
+56 MHz are in section 5.2.
 
 .. image:: plots/im3sweep.png
 
@@ -1342,53 +871,14 @@ that design.
 holds six tones at 10 to 60 MHz, 0.1 Vpp differential each, at 208 MS/s
 and applies the held signal to the model at each corner. The record is
 doc/records/image.csv, with the spectrum in doc/records/image_spectrum.csv,
-made on the final design with ``make image RECORD_JOBS=2``. The image
-figure is the filter's gain at 10 MHz over its gain at 148 MHz, each read
-as output over held input in the same bin. The table below gives it beside
-the transistors' AC figure from the same make run's transistor
-calibration.
+and its plot doc/plots/image.png. The image figure is the filter's gain at
+10 MHz over its gain at 148 MHz, each read as output over held input in
+the same bin, and the record gives it beside the transistors' AC figure
+from the same make run's transistor calibration.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 18 12 22 22 26
-
-   * - Corner
-     - Code
-     - Image, model (dB)
-     - Image, transistors AC (dB)
-     - Image at the output against 60 MHz (dBc)
-   * - tt
-     - 13
-     - 33.56
-     - 32.39
-     - -41.46
-   * - slow_cold
-     - 25
-     - 32.76
-     - 31.49
-     - -40.86
-   * - slow_hot
-     - 4
-     - 32.15
-     - 31.28
-     - -39.93
-   * - fast_cold
-     - 27
-     - 33.39
-     - 32.48
-     - -41.79
-   * - sf_cold
-     - 25
-     - 32.91
-     - 31.77
-     - -40.82
-
-The model reads 0.87 to 1.27 dB more attenuation than the transistors, and
-every corner meets the specification's 20 dB. The first image at the
-output is 39.93 dB or more below its tone (slow_hot), with the hold's sinc
-included.
-
-.. image:: plots/image.png
+The record was measured on the earlier pfet_01v8_lvt mirror, not rerun,
+and its figures are not given here. The transistors' attenuation at
+148 MHz on the current design is in section 5.1.
 
 8. Calibration logic
 ====================
@@ -1397,12 +887,12 @@ cal_sar is 60 cells of sky130_fd_sc_hd (717 um2 after synthesis). It is
 verified by three command benches of ``signoff run``, which run at no
 analog corner and stand at tt.
 
-``make logic`` (bench/logic_tb.sv) runs seventeen copies of cal_sar in
-Icarus, each with its own replica model (rtl/assefil_replica.sv) whose
-resistance puts the crossing at a chosen code. The cases run from a
-replica that never crosses (code 0) to one that always does (code 31),
-with three exact ties at codes 16, 1 and 31 and two with a comparator
-offset of plus and minus 15 mV. The bench's reference takes the expected
+``make logic`` (bench/logic_tb.sv) runs twenty copies of cal_sar in Icarus,
+each with its own replica model (rtl/assefil_replica.sv) whose resistance
+puts the crossing at a chosen code. The cases run from a replica that never
+crosses (code 0) to one that always does (code 31), with three exact ties
+at codes 16, 1 and 31, two with a comparator offset of plus and minus 15
+mV, and three at 1.62 and 1.98 V. The bench's reference takes the expected
 code from the replica's equation alone. Each case must end at its code,
 raise done within 80 cycles, raise strobe_en only while charge is high and
 at least one edge after it with one strobe a bit, and hold code, done and
@@ -1435,7 +925,7 @@ The results below are from ``signoff sim signoff/assefil.toml logic reset flow -
    * - Check
      - Limit
      - Result
-   * - Logic bench, failures over 17 cases
+   * - Logic bench, failures over 20 cases
      - 0
      - 0
    * - Reset test, unknown outputs over 4029 checks
@@ -1467,7 +957,8 @@ the script. ``signoff run signoff/core.toml`` judges it alone: DRC in
 KLayout and in Magic, LVS by netgen against build/cells/core_q193.spice,
 extraction of capacitance only, and one row, the positive follower's loop
 crossing on the extracted cell at codes 0 and 31 (bench/core_loop.sp).
-The cell is 270.5 by 323.6 um (87,334 um2). Its results are below.
+The cell is 270.5 by 323.6 um (87,334 um2). Its results in the last CI
+run are below.
 
 .. list-table::
    :header-rows: 1
@@ -1481,7 +972,9 @@ The cell is 270.5 by 323.6 um (87,334 um2). Its results are below.
      - match
    * - Loop crossing, extracted, at least 1 GHz
      - 1.09 GHz at slow_hot, 1.24 at tt, 1.37 at slow_cold and 1.46 at
-       fast_cold, with at least 72.5 degrees of phase margin
+       fast_cold, with at least 72.5 degrees of phase margin, from a
+       break with fb on an ideal source, which reads the crossing high
+       (section 5.2)
    * - Planted fault, a missing via2 under a C2 column's strip
      - caught by LVS
 
@@ -1539,9 +1032,14 @@ with the circuit's.
 
 The open items are these, each in the pending list with its figures.
 S3's Q is missed after three attempts. The C1 switch resistance is missed
-after three attempts. The sections' trim range is missed after four
-attempts, the last of which meets it at the five corners with both Q rows
-but takes the calibrated cutoff out of cutoff_centred at one crossing
-(design notes, section 1.15). At the crossings, S2's Q leaves its own
-row at the five ss points at 1.98 V. The stretch goals on IM3 and noise
+after three attempts. IM3 at 55 and 56 MHz is missed at sf_cold and
+slow_cold after three attempts within pfet_01v8 (design notes, section
+1.21). The sections' trim range is missed after four attempts, the last of
+which meets it at the five corners with both Q rows but takes the
+calibrated cutoff out of cutoff_centred at one crossing (design notes,
+section 1.15). The passband rise is missed, and the one placement that
+meets it on the cascade was not taken (design notes, section 1.22). At the
+crossings only the loop and headroom benches were run on the current
+design, and S3's follower opened by injection reads 0.998 GHz at ss,
+1.62 V, 85 C, passives low (section 6). The stretch goals on IM3 and noise
 are missed.

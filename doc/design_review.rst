@@ -422,6 +422,12 @@ datasheet's section 6.
      - wrong document
      - Section 1 gives the Q as simulated at the five corners.
      - none
+   * - 8
+     - The loop bench drives fb from an ideal source and reads high. By
+       injection S3's follower at slow_hot is under 1 GHz from code 27.
+     - medium
+     - Claims narrowed. Cases 1, 2 and 4's mirror is pfet_01v8 again.
+     - notes, section 1.23
 
 6. Review of the supply-tracking threshold
 ==========================================
@@ -563,8 +569,7 @@ c 0.225 V). The table gives the findings.
        output needs room that sf_cold and fs_cold lack. A follower copy in
        the replica, gated off by done, costs about 1 mA during calibration.
      - none, a plan choice
-     - Neither was built. The S3 mirror at L 0.5 (case 4 of section 5)
-       lowers the followers' supply share without either.
+     - Neither was built.
      - none
 
 7. Changes to the plan
@@ -578,9 +583,9 @@ shown by simulation or by the cases above.
   replica's law is fitted to the filter's cutoff rather than to the banks'
   capacitance (section 4).
 * The S1 and S2 followers use L 0.2 mirrors, and the S3 follower an
-  800 um pair in deep n-well at 4.5 mA with a pfet_01v8_lvt mirror at
-  L 0.5, for headroom, linearity at the band edge and its loop with the
-  drawn cell (section 3, case 1, and section 5, case 4). Power at tt is 21.5 mW.
+  800 um pair in deep n-well at 4.5 mA with a pfet_01v8 mirror of
+  1500 um a side at L 0.2, for headroom and its loop with the drawn cell
+  (section 3, case 1). Power at tt is 21.5 mW.
 * S1 and S2 use four resistor units, S3 one, of 874 Ohm each, and S3's C2
   at code 0 is the follower's input alone (section 3, case 3).
 * sf_cold is a fifth sign-off corner (section 2, case 1).

@@ -656,6 +656,48 @@ the C1 gates' Ron weighs more at S2's higher f0. Wider gates raise Q at
 code 0 as much as at code 31. The placement was not taken, and
 passband_rise stands open.
 
+1.23 Loop crossing read high by the loop bench
+----------------------------------------------
+
+The loop bench opens each follower at fb with 1 GH from out and drives fb
+through 1 F from the source. fb then sits on an ideal source, so the
+pair device's gate and fb's wiring no longer load out, and the crossing
+reads high. A diagnostic run of a scratch deck opened S3's positive
+follower at slow_hot by voltage and current injection at fb (Middlebrook),
+in the whole top level with pos at AC ground and the output load of the
+benches. The table below gives both readings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Injection at fb
+     - Loop bench's break
+   * - 4, slow_hot's calibrated code
+     - 1.030 GHz
+     - 1.189 GHz
+   * - 31
+     - 0.991 GHz
+     - 1.134 GHz
+
+By injection the crossing at slow_hot falls below 1 GHz from code 27 up,
+which the calibration does not choose at that corner. At the calibrated
+code of each sign-off corner it reads 1.030 GHz or more with at least 78
+degrees of margin, and 1.014 GHz at ss, 1.62 V, 85 C with typical passives
+and the code held from a start-up at -40 C. At ss, 1.62 V, 85 C with the
+passives low, one of the crossings, the calibrated code 22 reads 0.998
+GHz. Every loop figure of the project, in CI, in signoff/core.toml and at
+the crossings, came from the same break, so none of them showed it. The
+loop bench was not changed, and the datasheet and the README now state the
+crossing with this narrowing.
+
+The same documents had kept the figures of the pfet_01v8_lvt mirror of
+note 1.19 after the mirror went back to pfet_01v8 (note 1.21). IM3 at 19
+and 20 MHz at sf_cold read -51.8 dBc there, against -47.9 dBc on the
+current design in CI, and IM3 at 55 and 56 MHz -44.9 against -37.4 dBc.
+The documents now give the CI run of the current design and withdraw the
+figures that were not run again.
+
 2. Benches and logic
 ====================
 
