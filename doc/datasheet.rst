@@ -281,8 +281,8 @@ that the calibrated cutoff stays nearest 75 MHz at every point, with each
 point's code moved 0.2 step either way for offsets. The fit gave alpha
 -0.06, beta 1.000 and c 0.230 V, built as 0.225 V, with a worst error of
 4.31%. It was made on the filter of section 3, with a threshold divider of
-6, 12 and 12 units at the same ratio. The replica's fixed plate is 24.170
-um and its unit 5.230 um. It crosses within 0.06 step of the law at all 25
+6, 12 and 12 units at the same ratio. The replica's fixed plate is
+24.170 um and its unit 5.230 um. It crosses within 0.06 step of the law at all 25
 points. The residuals of the built replica at the 25 points were last
 measured on the earlier pfet_01v8_lvt mirror, not rerun. Any change to a
 section, a buffer, a bank or the drawn cell needs the fit again.
@@ -554,10 +554,10 @@ further (section 9). S1 and S2 are tuned so that the cascade meets the
 cutoff, droop and image rows with S3 as it is, which puts their own f0 well
 above 75 MHz at the calibrated code. The trim-range row, written for
 sections each tuned to 75 MHz, is therefore missed at the cold corners,
-where the code is 25 to 27. The same tuning lifts the passband above its 1
-MHz gain at every corner (notes, section 1.22). The specification's stretch
-goals are missed: IM3 -47.9 dBc at sf_cold against -55 dBc, and noise 24.9
-nV/rtHz at tt and 29.3 at slow_hot against 20 nV/rtHz.
+where the code is 25 to 27. The same tuning lifts the passband above its
+1 MHz gain at every corner (notes, section 1.22). The specification's stretch
+goals are missed: IM3 -47.9 dBc at sf_cold against -55 dBc, and noise
+24.9 nV/rtHz at tt and 29.3 at slow_hot against 20 nV/rtHz.
 
 5.4 Q ceiling of a unity-gain section
 -------------------------------------
@@ -891,8 +891,8 @@ analog corner and stand at tt.
 each with its own replica model (rtl/assefil_replica.sv) whose resistance
 puts the crossing at a chosen code. The cases run from a replica that never
 crosses (code 0) to one that always does (code 31), with three exact ties
-at codes 16, 1 and 31, two with a comparator offset of plus and minus 15
-mV, and three at 1.62 and 1.98 V. The bench's reference takes the expected
+at codes 16, 1 and 31, two with a comparator offset of plus and minus
+15 mV, and three at 1.62 and 1.98 V. The bench's reference takes the expected
 code from the replica's equation alone. Each case must end at its code,
 raise done within 80 cycles, raise strobe_en only while charge is high and
 at least one edge after it with one strobe a bit, and hold code, done and
@@ -1032,9 +1032,9 @@ with the circuit's.
 
 The open items are these, each in the pending list with its figures.
 S3's Q is missed after three attempts. The C1 switch resistance is missed
-after three attempts. IM3 at 55 and 56 MHz is missed at sf_cold and
-slow_cold after three attempts within pfet_01v8 (design notes, section
-1.21). The sections' trim range is missed after four attempts, the last of
+after three attempts. IM3 at 55 and 56 MHz is missed at sf_cold after
+three attempts within pfet_01v8, and at slow_cold by 0.14 dB (design
+notes, section 1.21). The sections' trim range is missed after four attempts, the last of
 which meets it at the five corners with both Q rows but takes the
 calibrated cutoff out of cutoff_centred at one crossing (design notes,
 section 1.15). The passband rise is missed, and the one placement that

@@ -685,8 +685,8 @@ which the calibration does not choose at that corner. At the calibrated
 code of each sign-off corner it reads 1.030 GHz or more with at least 78
 degrees of margin, and 1.014 GHz at ss, 1.62 V, 85 C with typical passives
 and the code held from a start-up at -40 C. At ss, 1.62 V, 85 C with the
-passives low, one of the crossings, the calibrated code 22 reads 0.998
-GHz. Every loop figure of the project, in CI, in signoff/core.toml and at
+passives low, one of the crossings, the calibrated code 22 reads
+0.998 GHz. Every loop figure of the project, in CI, in signoff/core.toml and at
 the crossings, came from the same break, so none of them showed it. The
 loop bench was not changed, and the datasheet and the README now state the
 crossing with this narrowing.
